@@ -1,0 +1,139 @@
+"""Figures of the channel's benches, from the raw files that each deck writes into its run folder.
+
+Run as `python3 -m orgion.post BENCH [FOLDER]`; FOLDER defaults to $SIGNOFF_DIR. Every figure is printed as
+`name = number`. Any missing or garbled input exits non-zero with the reason.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import ELECTRONS_PER_FC, MeasurementError, enc_electrons, event_heights, inl_percent, pulse_peak, worst_deviation
+from .raw import RawFileError, read_raw
+
+
+def _plot(folder, file, kind="tran"):
+    plots = [plot for plot in read_raw(Path(folder) / file) if plot.name.lower().startswith(kind)]
+    if len(plots) != 1:
+        raise RawFileError(f"{file}: expected one {kind} plot, found {len(plots)}")
+    return plots[0]
+
+
+def _events(plot, peak="v(peak)", reset="v(reset)", current="i(vsense)"):
+    time, level = plot["time"], plot[reset]
+    return event_heights(time, plot[peak], level, plot[current], 0.5 * (level.max() + level.min()))
+
+
+def _say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def gain(folder):
+    events = _events(_plot(folder, "gain.raw"))
+    for event in events:
+        _say(f"gain_at_{round(event['charge_fc'])}fc_mv_fc", event["height_v"] / event["charge_fc"] * 1e3)
+    _say("gain_mv_fc", np.mean([event["height_v"] / event["charge_fc"] for event in events]) * 1e3)
+
+
+def linearity(folder):
+    events = _events(_plot(folder, "linearity.raw"))
+    charges = [event["charge_fc"] for event in events]
+    heights = [event["height_v"] for event in events]
+    for charge, height in zip(charges, heights):
+        print(f"point {charge:.4g} fC -> {height * 1e3:.5g} mV")
+    _say("inl_pct", inl_percent(charges, heights))
+    _say("full_scale_v", heights[int(np.argmax(charges))])
+    _say("gain_small_mv_fc", heights[int(np.argmin(charges))] / min(charges) * 1e3)
+
+
+def leakage(folder):
+    """Each charge's height above the held baseline, with and without leakage; the worst change."""
+    clean, leaky = _events(_plot(folder, "leakage_0.raw")), _events(_plot(folder, "leakage_100n.raw"))
+    if len(clean) != len(leaky):
+        raise MeasurementError(f"{len(clean)} events without leakage, {len(leaky)} with")
+    changes = []
+    for before, after in zip(clean, leaky):
+        if abs(before["charge_fc"] / after["charge_fc"] - 1) > 0.01:
+            raise MeasurementError("the two runs did not fire the same charges")
+        changes.append((after["height_v"] / after["charge_fc"]) / (before["height_v"] / before["charge_fc"]) - 1)
+        _say(f"change_at_{round(before['charge_fc'])}fc_pct", changes[-1] * 100)
+    worst, index = worst_deviation(changes, 0.0)
+    _say("gain_change_pct", worst * 100)
+    _say("baseline_shift_mv", (leaky[0]["baseline_v"] - clean[0]["baseline_v"]) * 1e3)
+
+
+def rate(folder):
+    """The first event stands alone; the rest sit late in a periodic train."""
+    events = _events(_plot(folder, "rate.raw"))
+    if len(events) < 3:
+        raise MeasurementError("the rate record needs a lone event and at least two events in the train")
+    lone, train = events[0], events[1:]
+    full_scale = lone["height_v"]
+    peak, _ = worst_deviation([event["held_v"] for event in train], lone["held_v"])
+    base, _ = worst_deviation([event["baseline_v"] for event in train], lone["baseline_v"])
+    _say("lone_height_v", full_scale)
+    _say("peak_shift_pct", peak / full_scale * 100)
+    _say("baseline_shift_pct", base / full_scale * 100)
+
+
+def testpulse(folder):
+    """External events first, then test injections; the test charge is VSTEP times the corner's Ctest,
+    which the deck measures on a replica capacitor driven by a known ramp."""
+    events = _events(_plot(folder, "testpulse.raw"), current="i(vsense)")
+    injected = _plot(folder, "testpulse_inject.raw")
+    replica = _plot(folder, "testpulse_ctest.raw")
+    time, current, ramp = replica["time"], replica["i(vramp)"], replica["v(ramp)"]
+    slope = np.polyfit(time, ramp, 1)[0]
+    capacitance = abs(np.mean(current[len(current) // 4:]) / slope)
+    step = float(np.max(injected["v(vstep)"]))
+    test_events = _events(injected, current="i(vinj)")
+    external = np.mean([event["height_v"] / event["charge_fc"] for event in events])
+    charge = capacitance * step * 1e15
+    internal = np.mean([event["height_v"] / charge for event in test_events])
+    _say("ctest_ff", capacitance * 1e15)
+    _say("test_gain_mv_fc", internal * 1e3)
+    _say("external_gain_mv_fc", external * 1e3)
+    _say("error_pct", abs(internal / external - 1) * 100)
+
+
+def noise(folder):
+    """Resting input-referred density, weighted by the boosted channel's transfer to SHAPE, over the peak of
+    that channel's response to one electron."""
+    spectrum = _plot(folder, "noise_spectrum.raw", "noise")
+    boosted = _plot(folder, "noise_boost_ac.raw", "ac")
+    pulse = _plot(folder, "noise_pulse.raw")
+    frequency, density = spectrum["frequency"], spectrum["inoise_spectrum"]
+    transfer = np.interp(frequency, boosted["frequency"], np.abs(boosted["v(shape)"]))
+    time, shape, current = pulse["time"], pulse["v(shape)"], pulse["i(vsense)"]
+    onset = time[np.argmax(np.abs(current) > 0.1 * np.abs(current).max())]
+    height, _ = pulse_peak(time, shape, onset - 10e-9)
+    electrons = abs(np.trapezoid(current, time)) * 1e15 * ELECTRONS_PER_FC
+    _say("shape_peak_uv_e", height / electrons * 1e6)
+    _say("enc_unweighted_e", enc_electrons(frequency, spectrum["onoise_spectrum"], height / electrons))
+    _say("enc_e", enc_electrons(frequency, density, height / electrons, transfer))
+
+
+BENCHES = {function.__name__: function for function in (gain, linearity, leakage, rate, testpulse, noise)}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m orgion.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](folder)
+    except (RawFileError, MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
