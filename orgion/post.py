@@ -21,9 +21,10 @@ def _plot(folder, file, kind="tran"):
     return plots[0]
 
 
-def _events(plot, peak="v(peak)", reset="v(reset)", current="i(vsense)"):
+def _events(plot, peak="v(peak)", reset="v(reset)", current="i(vsense)", marker=None):
     time, level = plot["time"], plot[reset]
-    return event_heights(time, plot[peak], level, plot[current], 0.5 * (level.max() + level.min()))
+    signal = plot[current] if marker is None else marker
+    return event_heights(time, plot[peak], level, signal, 0.5 * (level.max() + level.min()))
 
 
 def _say(name, value):
@@ -79,23 +80,22 @@ def rate(folder):
 
 
 def testpulse(folder):
-    """External events first, then test injections; the test charge is VSTEP times the corner's Ctest,
+    """External events and test injections in one record. The test charge is VSTEP times the corner's Ctest,
     which the deck measures on a replica capacitor driven by a known ramp."""
-    events = _events(_plot(folder, "testpulse.raw"), current="i(vsense)")
-    injected = _plot(folder, "testpulse_inject.raw")
-    replica = _plot(folder, "testpulse_ctest.raw")
-    time, current, ramp = replica["time"], replica["i(vramp)"], replica["v(ramp)"]
-    slope = np.polyfit(time, ramp, 1)[0]
-    capacitance = abs(np.mean(current[len(current) // 4:]) / slope)
-    step = float(np.max(injected["v(vstep)"]))
-    test_events = _events(injected, current="i(vinj)")
-    external = np.mean([event["height_v"] / event["charge_fc"] for event in events])
-    charge = capacitance * step * 1e15
-    internal = np.mean([event["height_v"] / charge for event in test_events])
+    plot = _plot(folder, "testpulse.raw")
+    time = plot["time"]
+    external = _events(plot)
+    edge = np.clip(np.gradient(plot["v(inject)"], time), 0, None)  # marks each injection's onset
+    injected = _events(plot, current=None, marker=edge)
+    slope = np.polyfit(time, plot["v(ramp)"], 1)[0]
+    capacitance = abs(np.mean(plot["i(vramp)"][len(time) // 4:]) / slope)
+    charge = capacitance * float(np.max(plot["v(vstep)"])) * 1e15
+    external_gain = np.mean([event["height_v"] / event["charge_fc"] for event in external])
+    test_gain = np.mean([event["height_v"] / charge for event in injected])
     _say("ctest_ff", capacitance * 1e15)
-    _say("test_gain_mv_fc", internal * 1e3)
-    _say("external_gain_mv_fc", external * 1e3)
-    _say("error_pct", abs(internal / external - 1) * 100)
+    _say("test_gain_mv_fc", test_gain * 1e3)
+    _say("external_gain_mv_fc", external_gain * 1e3)
+    _say("error_pct", abs(test_gain / external_gain - 1) * 100)
 
 
 def noise(folder):
@@ -105,8 +105,8 @@ def noise(folder):
     boosted = _plot(folder, "noise_boost_ac.raw", "ac")
     pulse = _plot(folder, "noise_pulse.raw")
     frequency, density = spectrum["frequency"], spectrum["inoise_spectrum"]
-    transfer = np.interp(frequency, boosted["frequency"], np.abs(boosted["v(shape)"]))
-    time, shape, current = pulse["time"], pulse["v(shape)"], pulse["i(vsense)"]
+    transfer = np.interp(frequency, boosted["frequency"], np.abs(boosted["v(xdut.shape)"]))
+    time, shape, current = pulse["time"], pulse["v(xdut.shape)"], pulse["i(vsense)"]
     onset = time[np.argmax(np.abs(current) > 0.1 * np.abs(current).max())]
     height, _ = pulse_peak(time, shape, onset - 10e-9)
     electrons = abs(np.trapezoid(current, time)) * 1e15 * ELECTRONS_PER_FC
@@ -115,7 +115,25 @@ def noise(folder):
     _say("enc_e", enc_electrons(frequency, density, height / electrons, transfer))
 
 
-BENCHES = {function.__name__: function for function in (gain, linearity, leakage, rate, testpulse, noise)}
+def powerup(folder, tolerance=5e-3):
+    """Time from the start of the supply ramp until OUT, SHAPE and PEAK stay within tolerance of their final
+    values for good (the record must end settled)."""
+    plot = _plot(folder, "powerup.raw")
+    time, supply = plot["time"], plot["v(vdd)"]
+    start = time[np.argmax(supply > 0.01 * supply.max())]
+    latest = start
+    for node in ("v(xdut.out)", "v(xdut.shape)", "v(peak)"):
+        values = plot[node]
+        final = values[time >= time[-1] - 0.05 * (time[-1] - start)]
+        if np.ptp(final) > tolerance:
+            raise MeasurementError(f"{node} is still moving at the end of the record ({np.ptp(final) * 1e3:.3g} mV)")
+        away = np.nonzero(np.abs(values - final.mean()) > tolerance)[0]
+        if len(away):
+            latest = max(latest, time[min(away[-1] + 1, len(time) - 1)])
+    _say("settle_us", (latest - start) * 1e6)
+
+
+BENCHES = {function.__name__: function for function in (gain, linearity, leakage, rate, testpulse, noise, powerup)}
 
 
 def main(argv=None):

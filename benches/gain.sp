@@ -1,0 +1,25 @@
+Orgion held-peak gain at 20 and 100 fC
+.include "../circuits/orgion.spice"
+.include "fixture.spice"
+.param ileak=0
+
+* held 2.5 V threshold keeps HIT quiet
+vth vth 0 2.5
+vstep vstep 0 0
+vhold hold 0 0
+vinject inject 0 0
+
+* reset low 5-9 us and 10-14 us
+vreset_source reset_source 0 pulse({vdd_logic} 0 5u 2n 2n 4u 5u)
+rreset reset_source reset 100
+
+* 5 ns detector pulses, q = I * 5 ns
+idet1 det 0 pulse(0 4u 6u 1n 1n 4n 1)
+idet2 det 0 pulse(0 20u 11u 1n 1n 4n 1)
+
+.control
+save v(peak) v(reset) i(vsense)
+tran 2n 14u
+write gain.raw v(peak) v(reset) i(vsense)
+.endc
+.end

@@ -1,0 +1,32 @@
+Orgion held-peak linearity from 0.8 to 160 fC
+.include "../circuits/orgion.spice"
+.include "fixture.spice"
+.param ileak=0
+
+vth vth 0 2.5
+vstep vstep 0 0
+vhold hold 0 0
+vinject inject 0 0
+
+* reset high for 1 us every 5 us from 9 us on; one event 1 us after each release
+vreset_source reset_source 0 pulse({vdd_logic} 0 5u 2n 2n 4u 5u)
+rreset reset_source reset 100
+
+* 5 ns detector pulses, q = I * 5 ns
+idet01 det 0 pulse(0 0.16u  6u 1n 1n 4n 1)
+idet02 det 0 pulse(0 0.24u 11u 1n 1n 4n 1)
+idet03 det 0 pulse(0 0.4u  16u 1n 1n 4n 1)
+idet04 det 0 pulse(0 0.8u  21u 1n 1n 4n 1)
+idet05 det 0 pulse(0 1.6u  26u 1n 1n 4n 1)
+idet06 det 0 pulse(0 4u    31u 1n 1n 4n 1)
+idet07 det 0 pulse(0 8u    36u 1n 1n 4n 1)
+idet08 det 0 pulse(0 16u   41u 1n 1n 4n 1)
+idet09 det 0 pulse(0 24u   46u 1n 1n 4n 1)
+idet10 det 0 pulse(0 32u   51u 1n 1n 4n 1)
+
+.control
+save v(peak) v(reset) i(vsense)
+tran 2n 54u
+write linearity.raw v(peak) v(reset) i(vsense)
+.endc
+.end

@@ -1,0 +1,37 @@
+Orgion ENC with the 2 pF detector and no leakage
+.include "../circuits/orgion.spice"
+.include "fixture.spice"
+.param ileak=0
+.param vl={vdd_logic}
+
+vth vth 0 2.9
+vstep vstep 0 0
+vinject inject 0 0
+vhold_source hold_source 0 0
+rhold hold_source hold 100
+vreset_source reset_source 0 pulse({vl} 0 5u 2n 2n 4u 5u)
+rreset reset_source reset 100
+
+* 4 fC test event for the boosted response; ac 1 for .noise and .ac
+idet det 0 dc 0 ac 1 pulse(0 0.8u 6u 1n 1n 4n 1)
+
+* .noise runs at the resting bias. The density is referred to the detector current and weighted by the
+* boosted channel's transfer, because every measured event is boosted; the peak comes from the same channel.
+.control
+op
+let supply = v(vdd)
+set supply_volts = "$&supply"
+noise v(xdut.shape) idet dec 20 1k 200meg
+setplot noise1
+write noise_spectrum.raw all
+setplot noise2
+print all
+alter vhold_source dc=$supply_volts
+ac dec 20 1k 200meg
+write noise_boost_ac.raw v(xdut.shape)
+alter vhold_source dc=0
+save v(xdut.shape) i(vsense)
+tran 1n 9u
+write noise_pulse.raw v(xdut.shape) i(vsense)
+.endc
+.end

@@ -1,0 +1,31 @@
+Orgion test injection against an external charge of the same size
+.include "../circuits/orgion.spice"
+.include "fixture.spice"
+.param ileak=0
+.param vl={vdd_logic}
+
+vth vth 0 2.9
+vhold hold 0 0
+
+* 0.8 V on the test capacitor, about 80 fC
+vstep_source vstep_source 0 0.8
+rstep vstep_source vstep 1k
+
+vreset_source reset_source 0 pulse({vl} 0 5u 2n 2n 4u 5u)
+rreset reset_source reset 100
+
+* external 80 fC at 6 us, test injection at 11 us
+idet det 0 pulse(0 16u 6u 1n 1n 4n 1)
+vinject_source inject_source 0 pwl(0 0 11u 0 11.002u {vl} 13u {vl} 13.002u 0)
+rinject inject_source inject 100
+
+* Ctest replica on a known ramp gives this corner's test capacitance
+vramp ramp 0 pwl(0 0 14u 1.4)
+xctest_replica ramp 0 cap_cmim w={ctest_w} l={ctest_l}
+
+.control
+save v(peak) v(reset) i(vsense) v(inject) v(vstep) v(ramp) i(vramp)
+tran 2n 14u
+write testpulse.raw v(peak) v(reset) i(vsense) v(inject) v(vstep) v(ramp) i(vramp)
+.endc
+.end
