@@ -3,8 +3,8 @@
 .subckt bias VDD VSS IBIAS CSA_P CSA_N SHP_P SHP_N PKH_P PKH_N DSC_P DSC_N
 
 * NMOS reference stack
-* Unit finger 1u/10u carries 50 nA. Both diodes are stacked so that the IBIAS
-* pin rests near two Vgs and sets the cascode gate NC without a branch of its own.
+* Every mirror finger is 1u/10u at 50 nA. The two diodes are stacked so that the
+* IBIAS pin rests near two Vgs and biases the NMOS cascode gates without a branch of its own.
 XMref  nb  nb  VSS VSS sg13_hv_nmos w=10u l=10u ng=10   $ 10 units: 0.5 uA, L 10u for mirror accuracy
 XMrefc IBIAS IBIAS nb VSS sg13_hv_nmos w=10u l=2u ng=10 $ cascode diode, same finger count as Mref
 
