@@ -6,6 +6,8 @@ CORNER ?= typical
 
 .PHONY: all system sim test pytest signoff pending logic clean
 
+logic: logic-cosim
+
 all: system
 
 # whole channel with the sequencer, at one corner

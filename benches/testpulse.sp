@@ -19,7 +19,8 @@ idet det 0 pulse(0 16u 6u 1n 1n 4n 1)
 vinject_source inject_source 0 pwl(0 0 11u 0 11.002u {vl} 13u {vl} 13.002u 0)
 rinject inject_source inject 100
 
-* Ctest replica on a known ramp gives this corner's test capacitance
+* Ctest replica on a known ramp gives this corner's test capacitance; same drawn size as the injector's
+.param ctest_w=8.1u ctest_l=8.1u
 vramp ramp 0 pwl(0 0 14u 1.4)
 xctest_replica ramp 0 cap_cmim w={ctest_w} l={ctest_l}
 

@@ -1,0 +1,66 @@
+Orgion self-test: sequencer through d_cosim, whole channel on transistors, 100 nA of leakage
+.include "../circuits/orgion.spice"
+.include "fixture.spice"
+.param ileak=100n
+
+* Microcontroller side at 1.2 V, through 1 kOhm with 2 ns edges
+vclk clk_source 0 pulse(0 {vdd_logic} 50n 2n 2n 48n 100n)
+rclk clk_source clk 1k
+vrst rst_source 0 pwl(0 0 300n 0 302n {vdd_logic})
+rrst rst_source rst_n 1k
+vstart start_source 0 pwl(0 0 3u 0 3.002u {vdd_logic} 3.3u {vdd_logic} 3.302u 0)
+rstart start_source start 1k
+vpeak_reset_in peak_reset_in_source 0 pwl(0 0 0.5u 0 0.502u {vdd_logic} 2u {vdd_logic} 2.002u 0)
+rpeak_reset_in peak_reset_in_source peak_reset_in 1k
+rinject_in inject_in 0 1k
+cclk clk 0 5f
+crst rst_n 0 5f
+cstart start 0 5f
+cpeak_reset_in peak_reset_in 0 5f
+
+* channel pins
+vstep_source vstep_source 0 0.8
+rstep vstep_source vstep 1k
+vhold hold 0 0
+* VTH is set after a first run, from the held baseline plus 20 fC
+vth_source vth_source 0 2.5
+rth vth_source vth 1k
+
+* sequencer, compiled by make logic
+.model input_bridge adc_bridge(in_low={0.3*vdd_logic} in_high={0.7*vdd_logic} rise_delay=1n fall_delay=1n)
+.model output_bridge dac_bridge(out_low=0 out_high={vdd_logic} t_rise=1n t_fall=1n)
+.model sequencer_image d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer_cosim.vvp"])
+ainputs [clk rst_n start peak_reset_in inject_in hit] [clk_d rst_n_d start_d peak_reset_in_d inject_in_d hit_d] input_bridge
+asequencer [clk_d rst_n_d start_d peak_reset_in_d inject_in_d hit_d] [reset_d inject_d done_d pass_d count3_d count2_d count1_d count0_d] sequencer_image
+aoutputs [reset_d inject_d done_d pass_d count3_d count2_d count1_d count0_d] [reset_drive inject_drive done pass count3 count2 count1 count0] output_bridge
+
+* standard-cell output impedance into the channel's level shifters
+rreset_drive reset_drive reset 1k
+rinject_drive inject_drive inject 1k
+
+.control
+* baseline as the microcontroller reads it: PEAK after a reset with no event
+save v(peak) v(vddl)
+tran 5n 6u
+meas tran baseline find v(peak) at=5.9u
+let threshold = baseline + 20 * 8m
+set threshold_volts = "$&threshold"
+alter vth_source dc=$threshold_volts
+print baseline threshold
+
+save v(vddl) v(xdut.inject_hv) v(vdd) v(hit) v(done) v(pass) v(count3) v(count2) v(count1) v(count0) v(xdut.shape) v(peak)
+tran 5n 55u 0 10n
+
+let n = length(time) - 1
+let half_vdd = v(vdd)[n]/2
+let half_vddl = v(vddl)[n]/2
+let above = v(xdut.inject_hv) gt half_vdd
+let rising = above[1,n] * (1 - above[0,n-1])
+let fired = floor(mean(rising)*length(rising) + 0.5)
+let counted = 8*(v(count3)[n] gt half_vddl) + 4*(v(count2)[n] gt half_vddl) + 2*(v(count1)[n] gt half_vddl) + (v(count0)[n] gt half_vddl)
+let count_error = abs(counted - fired)
+let done_level = v(done)[n] gt half_vddl
+let pass_level = v(pass)[n] gt half_vddl
+print fired counted count_error done_level pass_level
+.endc
+.end
