@@ -54,7 +54,8 @@ def event_heights(time, peak, reset, current, reset_level, lead=20e-9):
     Each interval from a falling reset edge to the next rising one (or the record's end) holds at most one
     event. Its charge is the integral of the detector current over the interval, in fC; the baseline is PEAK
     lead seconds before the current first exceeds a tenth of its largest value; the height is PEAK at the end
-    of the interval less that baseline. Intervals with no current are skipped.
+    of the interval less that baseline. Intervals whose current stays below a ten-thousandth of the record's
+    largest are skipped, because the solver leaves a little numerical noise on a source that is off.
     """
     time, peak = _series(time, peak, "event_heights")
     _, reset = _series(time, reset, "event_heights")
@@ -63,6 +64,7 @@ def event_heights(time, peak, reset, current, reset_level, lead=20e-9):
     stops = list(edges(time, reset, reset_level, rising=True))
     if not starts:
         raise MeasurementError("the reset never falls, so no event can be told apart")
+    floor = 1e-4 * np.abs(current).max()
     found = []
     for start in starts:
         stop = next((edge for edge in stops if edge > start), time[-1])
@@ -70,7 +72,7 @@ def event_heights(time, peak, reset, current, reset_level, lead=20e-9):
         if inside.sum() < 3:
             raise MeasurementError(f"the interval after {start:g} s holds too few points")
         magnitude = np.abs(current[inside])
-        if magnitude.max() == 0:
+        if magnitude.max() <= floor:
             continue
         charge = abs(float(np.trapezoid(current[inside], time[inside]))) * 1e15
         onset = time[inside][np.argmax(magnitude > 0.1 * magnitude.max())]

@@ -85,8 +85,9 @@ def testpulse(folder):
     plot = _plot(folder, "testpulse.raw")
     time = plot["time"]
     external = _events(plot)
-    edge = np.clip(np.gradient(plot["v(inject)"], time), 0, None)  # marks each injection's onset
-    injected = _events(plot, current=None, marker=edge)
+    inject = plot["v(inject)"]
+    high = (inject > 0.5 * (inject.max() + inject.min())).astype(float)  # marks each injection from its rising edge
+    injected = _events(plot, current=None, marker=high)
     slope = np.polyfit(time, plot["v(ramp)"], 1)[0]
     capacitance = abs(np.mean(plot["i(vramp)"][len(time) // 4:]) / slope)
     charge = capacitance * float(np.max(plot["v(vstep)"])) * 1e15

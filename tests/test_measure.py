@@ -165,3 +165,10 @@ def test_post_fails_on_garbled_raw(folder, tmp_path):
     (tmp_path / "gain.raw").write_bytes((folder / "garbled_cut.raw").read_bytes())
     assert post.main(["gain", str(tmp_path)]) == 1
     assert post.main(["gain", str(tmp_path / "nothing")]) == 1
+
+
+def test_event_heights_skip_solver_noise():
+    time, peak, reset, current = cases.event_record()
+    noisy = current + 1e-12 * np.sin(np.arange(len(time)))
+    found = event_heights(time, peak, reset, noisy, 0.6)
+    assert [event["charge_fc"] for event in found] == pytest.approx([2.0, 20.0, 160.0], rel=1e-3)
