@@ -1,0 +1,55 @@
+CSA core with the boost forced by HOLD and no charge
+.include "../circuits/csa_core.spice"
+.include "../circuits/csa.spice"
+.include "../circuits/bias_scaler.spice"
+.include "../circuits/pole_zero.spice"
+.include "../circuits/test_injector.spice"
+
+* supplies and references
+VSUP vdd 0 {vdd}
+VREFS vrefs 0 1.0
+RREF vrefs vref 1k
+CREFD vref 0 10p
+VSTEPS vstep 0 0
+IBP irefp 0 0.25u
+VBN vbn_sup 0 {vdd}
+IBN vbn_sup irefn 0.25u
+
+* HOLD rises at 2 us and falls at 6 us, 5 ns edges through 1 kOhm
+VINJ injs 0 0
+RINJ injs inj 1k
+VHOLD holds 0 pulse(0 {vdd} 2u 5n 5n 4u 20u)
+RHOLD holds hold 1k
+
+* detector without charge
+CDET in 0 2p
+
+* shaper input stand-in: holds X at VREF
+VX x 0 1.0
+
+XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
+
+.tran 2n 10u
+.save v(out) v(in) i(vsup) i(vx) v(xdut.inref) v(xdut.boostp)
++ @n.xdut.xamp.xmc1.nsg13_hv_nmos[ids] @n.xdut.xamp.xmc2.nsg13_hv_nmos[ids]
+
+* residual charge through CF (OUT - IN) once the held boost has settled
+.meas tran diff_before avg par('v(out)-v(in)') from=1.5u to=2u
+.meas tran diff_held avg par('v(out)-v(in)') from=5.5u to=5.9u
+.meas tran boost_residual_fc param='abs(diff_held-diff_before)*200e-15*1e15'
+
+* common-mode shift of IN and the charge it drives into X, referred to IN as X/2
+.meas tran in_before avg v(in) from=1.5u to=2u
+.meas tran in_held avg v(in) from=2.3u to=5.9u
+.meas tran in_shift_mv param='(in_held-in_before)*1e3'
+.meas tran ix0 avg i(vx) from=1.5u to=2u
+.meas tran qx integ i(vx) from=2u to=9.9u
+.meas tran x_residual_fc param='abs(qx-ix0*7.9e-6)/2*1e15'
+
+* least folding-branch current while boosted
+.meas tran branch1_min min @n.xdut.xamp.xmc1.nsg13_hv_nmos[ids] from=2.5u to=5.9u
+.meas tran branch2_min min @n.xdut.xamp.xmc2.nsg13_hv_nmos[ids] from=2.5u to=5.9u
+.meas tran branch_least_ua param='min(branch1_min,branch2_min)*1e6'
+.meas tran supply_held avg i(vsup) from=5.5u to=5.9u
+.meas tran held_supply_ua param='-supply_held*1e6'
+.end

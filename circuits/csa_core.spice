@@ -1,0 +1,14 @@
+* Charge amplifier core: CSA, bias scaler, pole-zero network and test injector
+.subckt csa_core VDD VSS IN VREF VSTEP INJ HOLD OUT X IREFP IREFN
+XAMP VDD VSS IN INREF OUT VREF MFG BOOSTP BOOSTN IREFP IREFN csa
+XSCALER VDD VSS OUT VREF INREF HOLD BOOSTP BOOSTN MFG IREFP IREFN bias_scaler
+XPZ VSS OUT X MFG pole_zero
+XINJ VDD VSS IN VSTEP INJ IREFP test_injector
+
+* wire load estimates
+CWIN IN VSS 10f
+CWOUT OUT VSS 10f
+CWX X VSS 5f
+CWREF INREF VSS 5f
+CWMFG MFG VSS 10f
+.ends csa_core
