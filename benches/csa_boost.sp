@@ -39,6 +39,9 @@ XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
 .meas tran boost_residual_fc param='abs(diff_held-diff_before)*200e-15*1e15'
 
 * common-mode shift of IN and the charge it drives into X, referred to IN as X/2
+.meas tran out_low min v(out) from=2u to=2.5u
+.meas tran onset_glitch_mv param='(out_low-out_before)*1e3'
+.meas tran out_before avg v(out) from=1.5u to=2u
 .meas tran in_before avg v(in) from=1.5u to=2u
 .meas tran in_held avg v(in) from=2.3u to=5.9u
 .meas tran in_shift_mv param='(in_held-in_before)*1e3'

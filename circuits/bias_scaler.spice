@@ -1,5 +1,5 @@
 * Bias scaler: edge detector on OUT, boost generator, reference gate of the input pair
-.subckt bias_scaler VDD VSS OUT VREF INREF HOLD BOOSTP BOOSTN MFG VBP VBN
+.subckt bias_scaler VDD VSS IN OUT VREF INREF HOLD BOOSTP BOOSTN MFG VBP VBN
 
 * coupling
 XCC OUT EDGE cap_cmim w=8.1u l=8.1u                      $ unit cell, 100 fF
@@ -67,6 +67,8 @@ XMRR5 RR5 MFG RR4 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 XMRR6 RR6 MFG RR5 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 XMRR7 RR7 MFG RR6 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 XMRR8 INREF MFG RR7 VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XCCI IN BOOSTP cap_cmim w=4u l=4u                       $ 25 fF: cancels the common-source kick on IN
+XCCR INREF BOOSTP cap_cmim w=4u l=4u                     $ same on the reference gate
 XCREF1 INREF VSS cap_cmim w=19.5u l=19.5u                $ four 570 fF cells: IN with its 2 pF detector
 XCREF2 INREF VSS cap_cmim w=19.5u l=19.5u
 XCREF3 INREF VSS cap_cmim w=19.5u l=19.5u

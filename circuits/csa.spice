@@ -29,6 +29,12 @@ XMPC2 MIR MIR MIRT VDD sg13_hv_pmos w=40u l=1u ng=8      $ cascode diode sets th
 XMP1 OUTT MIRT VDD VDD sg13_hv_pmos w=40u l=1u ng=8      $ matches MP2
 XMPC1 OUT MIR OUTT VDD sg13_hv_pmos w=40u l=1u ng=8      $ matches MPC2
 
+* branch boost
+* Most of the 11 uA that each branch gains under boost is fed from these sources, so the
+* mirror does not have to slew with it and OUT stays put when the boost turns on.
+XMPB1 OUTT BOOSTP VDD VDD sg13_hv_pmos w=16u l=0.5u ng=8 $ 2x boost clamp: 8 uA, 70% of the branch step
+XMPB2 MIRT BOOSTP VDD VDD sg13_hv_pmos w=16u l=0.5u ng=8 $ matches MPB1
+
 * cascode gate bias
 XMVC VCN IREFP VDD VDD sg13_hv_pmos w=2u l=4u ng=1         $ 0.25 uA into the diode stack
 XMVC1 VCN VCN VCNL VSS sg13_hv_nmos w=2u l=4u ng=1       $ two diodes put FOLD near 0.6 V
