@@ -58,6 +58,9 @@ XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
 .meas tran quiescent_ua param='-iq*1e6'
 .meas tran boost_0p8_ua param='(iq-imin1)*1e6'
 .meas tran boost_160_ua param='(iq-imin3)*1e6'
+.meas tran tail_boost_min min @n.xdut.xamp.xmtb.nsg13_hv_pmos[ids] from=14u to=16u
+.meas tran tail_boost_max max @n.xdut.xamp.xmtb.nsg13_hv_pmos[ids] from=14u to=16u
+.meas tran tail_boost_peak_ua param='max(abs(tail_boost_min),abs(tail_boost_max))*1e6'
 .meas tran boost_fires_0p8 param='(iq-imin1)>10e-6 ? 1 : 0'
-.save v(out) v(in) i(vsup) i(vx) v(xdut.boostp) v(xdut.xscaler.det1) v(xdut.xscaler.det2) v(xdut.inref) v(xdut.mfg)
+.save v(out) v(in) i(vsup) i(vx) @n.xdut.xamp.xmtb.nsg13_hv_pmos[ids] v(xdut.boostp) v(xdut.xscaler.det1) v(xdut.xscaler.det2) v(xdut.inref) v(xdut.mfg)
 .end

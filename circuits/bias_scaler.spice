@@ -5,7 +5,7 @@
 XCC OUT EDGE cap_cmim w=8.1u l=8.1u                      $ unit cell, 100 fF
 
 * auto-zeroed gain stage
-* The stage is biased by its own output through a subthreshold MOS of about 200 MOhm,
+* The stage is biased by its own output through a subthreshold MOS of several hundred MOhm,
 * so its offset never reaches the threshold stage.
 XMA DET1 EDGE VSS VSS sg13_hv_nmos w=1u l=2u ng=1        $ L 2u: gain about 40 with the long load
 XMLA DET1 VBP VDD VDD sg13_hv_pmos w=2u l=10u ng=1       $ 0.4x reference: 100 nA, large area for matching
@@ -38,7 +38,7 @@ XMN3 FIRE FIREB VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
 XMP3 FIRE FIREB VDD VDD sg13_hv_pmos w=0.6u l=0.5u ng=1
 
 * boost clamp while firing
-XMBD CLAMP CLAMP VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4   $ 1/28.5 of MTB: sets the 114 uA peak
+XMBD CLAMP CLAMP VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4   $ 1/28.5 of MTB: the clamp current sets the peak tail boost
 XMFS CLAMP FIRE FIRED VSS sg13_hv_nmos w=2u l=0.5u ng=1  $ switch
 XMFI FIRED VBN VSS VSS sg13_hv_nmos w=32u l=4u ng=16     $ 16x reference: 4 uA slews BOOSTP in about 100 ns
 XMSW BOOSTP FIREB CLAMP VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ ties the boost gate to the clamp
