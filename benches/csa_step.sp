@@ -48,6 +48,7 @@ XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
 .meas tran x_charge_ratio_8 param='(qx2-ix0*5.5e-6)/16e-15'
 .meas tran x_charge_ratio_160 param='(qx3-ix0*5.5e-6)/320e-15'
 .meas tran iq avg i(vsup) from=1.5u to=2u
+.meas tran imin0 min i(vsup) from=0.2u to=2u
 .meas tran imin1 min i(vsup) from=2u to=4u
 .meas tran imin3 min i(vsup) from=14u to=16u
 .meas tran out_rest_v avg v(out) from=1.5u to=2u
@@ -56,6 +57,7 @@ XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
 .meas tran gain_8_mv_fc param='(peak2-base2)/8e-3'
 .meas tran gain_160_mv_fc param='(peak3-base3)/160e-3'
 .meas tran quiescent_ua param='-iq*1e6'
+.meas tran rest_boost_ua param='(iq-imin0)*1e6'
 .meas tran boost_0p8_ua param='(iq-imin1)*1e6'
 .meas tran boost_160_ua param='(iq-imin3)*1e6'
 .meas tran tail_boost_min min @n.xdut.xamp.xmtb.nsg13_hv_pmos[ids] from=14u to=16u
