@@ -1,0 +1,55 @@
+* Orgion shaper: regulated current buffer into C1 || R1, then a one-sided V-to-I into C2 || R2
+
+.subckt shaper VDD VSS X VREF VBASE SHAPE IREFP IREFN
+
+* bias references
+xmprf IREFP IREFP VDD VDD sg13_hv_pmos w=1u l=20u ng=1    $ L 20u: strong inversion, so the 0.5 uA X bias adds little noise
+xmnrf IREFN IREFN VSS VSS sg13_hv_nmos w=1u l=8u ng=1     $ L 8u: strong inversion for the sink at SHAPE
+
+* current buffer holding X at VREF
+xmpbx X IREFP VDD VDD sg13_hv_pmos w=5u l=20u ng=5        $ 5 units: 0.5 uA sets the buffer gm at rest
+xmbuf V1 GBUF X X sg13_hv_pmos w=20u l=0.5u ng=2          $ wide: weak inversion up to about 10 uA, so X rises little on a pulse
+* The buffer sits in its own n-well tied to X, because with the bulk at VDD its threshold would push GBUF below VSS.
+
+* buffer regulator
+* The loop only has to hold X at VREF against leakage and offsets, so it crosses over near 100 kHz.
+* A faster loop rings against the X pole inside the shaping window and pumps charge into V1, more
+* for small events than for large ones, because the buffer compresses the large ones.
+xmrta RTAIL IREFP RTS1 VDD sg13_hv_pmos w=1u l=20u ng=1   $ five unit lengths in series: about 20 nA tail
+xmrtb RTS1 IREFP RTS2 VDD sg13_hv_pmos w=1u l=20u ng=1
+xmrtc RTS2 IREFP RTS3 VDD sg13_hv_pmos w=1u l=20u ng=1
+xmrtd RTS3 IREFP RTS4 VDD sg13_hv_pmos w=1u l=20u ng=1
+xmrte RTS4 IREFP VDD VDD sg13_hv_pmos w=1u l=20u ng=1
+xmrx GBUF X RTAIL VDD sg13_hv_pmos w=4u l=2u ng=1         $ L 2u: offset, X sets the Mpz current
+xmrr RDR VREF RTAIL VDD sg13_hv_pmos w=4u l=2u ng=1       $ matched to the X side
+xmrld RDR RDR VSS VSS sg13_hv_nmos w=1u l=4u ng=1         $ mirror load diode
+xmrmr GBUF RDR VSS VSS sg13_hv_nmos w=1u l=4u ng=1        $ mirror load output, drives GBUF
+xcg GBUF VSS cap_cmim w=18u l=18u                         $ about 0.5 pF dominant pole
+
+* CR stage
+xc1 V1 VSS cap_cmim w=20.5u l=20.5u                       $ 0.64 pF: tau 160 ns with R1, V1 steps 0.5 V at 160 fC
+xr1 V1 VSS VSS rppd w=0.5u l=48u b=9                      $ 250 kOhm unit: V1 rests at 0.5 uA x R1 = 125 mV
+
+* follower forcing V1 across Rdeg
+xmftl FTAIL IREFP VDD VDD sg13_hv_pmos w=6u l=20u ng=6    $ 6 units: 0.6 uA tail for slew on FGATE
+xmfv FDV V1 FTAIL VDD sg13_hv_pmos w=4u l=1u ng=1         $ bulk at VDD on purpose: body effect gives FGATE headroom
+xmfs FGATE FS FTAIL VDD sg13_hv_pmos w=4u l=1u ng=1       $ matched to the V1 side
+xmfld FDV FDV VSS VSS sg13_hv_nmos w=1u l=4u ng=1         $ mirror load diode
+xmfmr FGATE FDV VSS VSS sg13_hv_nmos w=1u l=4u ng=1       $ mirror load output
+xmfn FDRN FGATE FS VSS sg13_hv_nmos w=2u l=0.5u ng=1      $ small gate: FGATE must slew 0.45 V in about 20 ns
+xrdga FS FSM VSS rppd w=0.5u l=48u b=9                    $ Rdeg = 2 R1 units in series, 500 kOhm
+xrdgb FSM VSS VSS rppd w=0.5u l=48u b=9
+
+* output mirror, 4:1, into C2 || R2
+xmfd FDRN FDRN VDD VDD sg13_hv_pmos w=1u l=2u ng=1        $ diode, 0.25 uA at rest, 1.1 uA at full scale
+xmfo SHAPE FDRN VDD VDD sg13_hv_pmos w=4u l=2u ng=4       $ 4 units: 4.5 uA peak with 0.5 V headroom at SHAPE 2.5 V
+xmsk SHAPE IREFN VSS VSS sg13_hv_nmos w=10u l=8u ng=10    $ 10 units: cancels the 1 uA rest current of the output mirror
+xr2 SHAPE VBASE VSS rppd w=0.5u l=52.5u b=47              $ about 1.31 MOhm: sets the gain with Rdeg and the mirror
+xc2 SHAPE VBASE cap_cmim w=8u l=8u                           $ 0.1 pF, with the SHAPE parasitics tau 160 ns with R2
+
+* wire load estimates
+cwx X VSS 5f
+cwv1 V1 VSS 3f
+cwsh SHAPE VSS 10f
+
+.ends shaper
