@@ -7,7 +7,7 @@ xmprf IREFP IREFP VDD VDD sg13_hv_pmos w=1u l=20u ng=1    $ L 20u: strong invers
 xmnrf IREFN IREFN VSS VSS sg13_hv_nmos w=1u l=8u ng=1     $ L 8u: strong inversion for the sink at SHAPE
 
 * current buffer holding X at VREF
-xmpbx X IREFP VDD VDD sg13_hv_pmos w=5u l=20u ng=5        $ 5 units: 0.5 uA sets the buffer gm at rest
+xmpbx X IREFP VDD VDD sg13_hv_pmos w=4u l=20u ng=4        $ 4 units: 0.4 uA sets the buffer gm at rest
 xmbuf V1 GBUF X X sg13_hv_pmos w=20u l=0.5u ng=2          $ wide: weak inversion up to about 10 uA, so X rises little on a pulse
 * The buffer sits in its own n-well tied to X, because with the bulk at VDD its threshold would push GBUF below VSS.
 
@@ -27,8 +27,8 @@ xmrmr GBUF RDR VSS VSS sg13_hv_nmos w=1u l=4u ng=1        $ mirror load output, 
 xcg GBUF VSS cap_cmim w=18u l=18u                         $ about 0.5 pF dominant pole
 
 * CR stage
-xc1 V1 VSS cap_cmim w=20.5u l=20.5u                       $ 0.64 pF: tau 160 ns with R1, V1 steps 0.5 V at 160 fC
-xr1 V1 VSS VSS rppd w=0.5u l=48u b=9                      $ 250 kOhm unit: V1 rests at 0.5 uA x R1 = 125 mV
+xc1 V1 VSS cap_cmim w=20.5u l=20.5u                       $ 0.64 pF: tau 130 ns with R1, V1 steps 0.5 V at 160 fC
+xr1 V1 VSS VSS rppd w=0.5u l=38.5u b=9                    $ 200 kOhm unit: V1 rests at 0.4 uA x R1 = 80 mV
 
 * follower forcing V1 across Rdeg
 xmftl FTAIL IREFP VDD VDD sg13_hv_pmos w=6u l=20u ng=6    $ 6 units: 0.6 uA tail for slew on FGATE
@@ -37,15 +37,15 @@ xmfs FGATE FS FTAIL VDD sg13_hv_pmos w=4u l=1u ng=1       $ matched to the V1 si
 xmfld FDV FDV VSS VSS sg13_hv_nmos w=1u l=4u ng=1         $ mirror load diode
 xmfmr FGATE FDV VSS VSS sg13_hv_nmos w=1u l=4u ng=1       $ mirror load output
 xmfn FDRN FGATE FS VSS sg13_hv_nmos w=2u l=0.5u ng=1      $ small gate: FGATE must slew 0.45 V in about 20 ns
-xrdga FS FSM VSS rppd w=0.5u l=48u b=9                    $ Rdeg = 2 R1 units in series, 500 kOhm
-xrdgb FSM VSS VSS rppd w=0.5u l=48u b=9
+xrdga FS FSM VSS rppd w=0.5u l=38.5u b=9                  $ Rdeg = 2 R1 units in series, 400 kOhm
+xrdgb FSM VSS VSS rppd w=0.5u l=38.5u b=9
 
-* output mirror, 4:1, into C2 || R2
-xmfd FDRN FDRN VDD VDD sg13_hv_pmos w=1u l=2u ng=1        $ diode, 0.25 uA at rest, 1.1 uA at full scale
-xmfo SHAPE FDRN VDD VDD sg13_hv_pmos w=4u l=2u ng=4       $ 4 units: 4.5 uA peak with 0.5 V headroom at SHAPE 2.5 V
-xmsk SHAPE IREFN VSS VSS sg13_hv_nmos w=10u l=8u ng=10    $ 10 units: cancels the 1 uA rest current of the output mirror
-xr2 SHAPE VBASE VSS rppd w=0.5u l=52.5u b=47              $ about 1.31 MOhm: sets the gain with Rdeg and the mirror
-xc2 SHAPE VBASE cap_cmim w=8u l=8u                           $ 0.1 pF, with the SHAPE parasitics tau 160 ns with R2
+* output mirror, 7:2, into C2 || R2
+xmfd FDRN FDRN VDD VDD sg13_hv_pmos w=2u l=2u ng=2        $ diode, 0.2 uA at rest, 1.45 uA at full scale
+xmfo SHAPE FDRN VDD VDD sg13_hv_pmos w=7u l=2u ng=7       $ 7 units: 5 uA peak with 0.5 V headroom at SHAPE 2.5 V
+xmsk SHAPE IREFN VSS VSS sg13_hv_nmos w=7u l=8u ng=7      $ 7 units: cancels the 0.7 uA rest current of the output mirror
+xr2 SHAPE VBASE VSS rppd w=0.5u l=52.5u b=44              $ about 1.23 MOhm: sets the gain with Rdeg and the mirror
+xc2 SHAPE VBASE cap_cmim w=5u l=5u                        $ 38 fF: with the SHAPE parasitics and loads, tau 130 ns with R2
 
 * wire load estimates
 cwx X VSS 5f

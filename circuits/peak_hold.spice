@@ -1,0 +1,60 @@
+* Orgion peak hold: complementary OTA, limited PMOS charger onto a cap_cmim hold capacitor
+
+.subckt peak_hold VDD VSS SHAPE RESET PEAK IREFP IREFN
+
+* bias references
+xmprf IREFP IREFP VDD VDD sg13_hv_pmos w=1u l=4u ng=1     $ L 4u: mirror accuracy for the tails
+xmnrf IREFN IREFN VSS VSS sg13_hv_nmos w=1u l=4u ng=1     $ L 4u: mirror accuracy for the tails
+
+* PMOS input pair, active from VSS to about 1.9 V, folded twice so that CG can reach VDD
+xmptl PTAIL IREFP VDD VDD sg13_hv_pmos w=2u l=4u ng=2     $ 0.2 uA tail: the PMOS pair alone serves the baseline
+xmpin PDA SHAPE PTAIL VDD sg13_hv_pmos w=4u l=1u ng=1     $ weak inversion for gm per current
+xmpfb PDB FB PTAIL VDD sg13_hv_pmos w=4u l=1u ng=1        $ matched to the SHAPE side
+xmpda PDA PDA VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1         $ narrow mirrors: poles well above the crossover
+xmpdb PDB PDB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1         $ diode
+xmpmb CG PDB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1          $ pulls CG down as FB falls below SHAPE
+xmpma PUA PDA VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1         $ turns the SHAPE side around
+xmpua PUA PUA VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1         $ diode
+xmpmu CG PUA VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1          $ pulls CG up as SHAPE falls below FB
+
+* NMOS input pair, active from about 0.8 V to VDD, also folded
+* Neither input device has its drain on CG, because the Miller charge of a CG swing would load
+* SHAPE far more for a small event than for a large one.
+xmntl NTAIL IREFN VSS VSS sg13_hv_nmos w=1u l=4u ng=1     $ 0.1 uA tail
+xmnin NDA SHAPE NTAIL VSS sg13_hv_nmos w=4u l=1u ng=1     $ weak inversion for gm per current
+xmnfb NDG FB NTAIL VSS sg13_hv_nmos w=4u l=1u ng=1        $ matched to the SHAPE side
+xmnda NDA NDA VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1       $ diode
+xmnld NDG NDG VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1       $ diode
+xmnmr CG NDG VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1        $ pulls CG up as SHAPE falls below FB
+xmnma NDN NDA VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1       $ turns the SHAPE side around
+xmndn NDN NDN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       $ diode
+xmnmd CG NDN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1        $ pulls CG down as FB falls below SHAPE
+
+* limited charger
+xmlim LIM IREFP VDD VDD sg13_hv_pmos w=20u l=0.5u ng=2    $ limits the charge current to about 20 uA
+xmch FB CG CHS VDD sg13_hv_pmos w=8u l=0.5u ng=2          $ charger, 17 uA with about 0.4 V of gate drive
+xrchs LIM CHS VSS rppd w=0.5u l=28u b=1                   $ about 30 kOhm degeneration: the loop gain grows 2x, not 6x, from 1 to 17 uA
+* The OTA senses the charger side of Rlead, so the charge current adds a lead term and the
+* two integrators at CG and PEAK keep a phase margin. No current flows in Rlead once PEAK holds.
+xrlead FB PEAK VSS rppd w=0.5u l=9u b=3                   $ about 20 kOhm: zero near 5 MHz with the hold and load capacitance
+xchold PEAK VSS cap_cmim w=25.8u l=25.8u                  $ 1 pF hold capacitor
+
+* reset pull-down, closing the OTA as a follower
+xmrsi RESETB RESET VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 $ reset inverter
+xmrsp RESETB RESET VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+xmsbs SBS IREFP VDD VDD sg13_hv_pmos w=4u l=4u ng=4       $ 0.4 uA, on only during reset
+xmsbw SBD RESETB SBS VDD sg13_hv_pmos w=1u l=0.5u ng=1
+xmsbd SBD SBD VSS VSS sg13_hv_nmos w=1u l=2u ng=1         $ sink bias diode
+xmpass SG RESET SBD VSS sg13_hv_nmos w=0.5u l=0.5u ng=1   $ minimum size: little charge injected into SG at release
+xmsink FB SG VSS VSS sg13_hv_nmos w=4u l=2u ng=1          $ 1.6 uA pull-down: 1.9 V on 1.5 pF in about 2 us
+* After release the sink gate is discharged slowly, so the charger current fades over about
+* two microseconds instead of stopping at once, which would leave its overshoot on the hold capacitor.
+xcsg SG VSS cap_cmim w=14u l=14u                          $ 0.3 pF: slows the fade and dilutes the injection
+xmdsw SG RESETB DSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+xmdsr DSS IREFN VSS VSS sg13_hv_nmos w=1u l=8u ng=1       $ half the reference: about 50 nA fade current
+
+* wire load estimates
+cwpk PEAK VSS 5f
+cwcg CG VSS 2f
+
+.ends peak_hold
