@@ -7,12 +7,15 @@ xmprf IREFP IREFP VDD VDD sg13_hv_pmos w=1u l=4u ng=1     $ L 4u: mirror accurac
 xmnrf IREFN IREFN VSS VSS sg13_hv_nmos w=1u l=4u ng=1     $ L 4u: mirror accuracy for the tails
 
 * PMOS input pair, active from VSS to about 1.9 V, folded twice so that CG can reach VDD
+* The two pull-down outputs on CG are 0.84 of their diodes. In hold CG sits near VDD, so they see
+* about 2.5 V more drain voltage than their diodes, and channel-length modulation would otherwise
+* leave PEAK about 9 mV above SHAPE after release.
 xmptl PTAIL IREFP VDD VDD sg13_hv_pmos w=2u l=4u ng=2     $ 0.2 uA tail: the PMOS pair alone serves the baseline
 xmpin PDA SHAPE PTAIL VDD sg13_hv_pmos w=4u l=1u ng=1     $ weak inversion for gm per current
 xmpfb PDB FB PTAIL VDD sg13_hv_pmos w=4u l=1u ng=1        $ matched to the SHAPE side
 xmpda PDA PDA VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1         $ narrow mirrors: poles well above the crossover
 xmpdb PDB PDB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1         $ diode
-xmpmb CG PDB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1          $ pulls CG down as FB falls below SHAPE
+xmpmb CG PDB VSS VSS sg13_hv_nmos w=0.42u l=1u ng=1         $ pulls CG down as FB falls below SHAPE, 0.84 of its diode (below)
 xmpma PUA PDA VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1         $ turns the SHAPE side around
 xmpua PUA PUA VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1         $ diode
 xmpmu CG PUA VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1          $ pulls CG up as SHAPE falls below FB
@@ -28,7 +31,7 @@ xmnld NDG NDG VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1       $ diode
 xmnmr CG NDG VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1        $ pulls CG up as SHAPE falls below FB
 xmnma NDN NDA VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1       $ turns the SHAPE side around
 xmndn NDN NDN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       $ diode
-xmnmd CG NDN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1        $ pulls CG down as FB falls below SHAPE
+xmnmd CG NDN VSS VSS sg13_hv_nmos w=0.42u l=1u ng=1       $ pulls CG down as FB falls below SHAPE, 0.84 of its diode
 
 * limited charger
 xmlim LIM IREFP VDD VDD sg13_hv_pmos w=20u l=0.5u ng=2    $ limits the charge current to about 20 uA

@@ -37,6 +37,7 @@ xmfs FGATE FS FTAIL VDD sg13_hv_pmos w=4u l=1u ng=1       $ matched to the V1 si
 xmfld FDV FDV VSS VSS sg13_hv_nmos w=1u l=4u ng=1         $ mirror load diode
 xmfmr FGATE FDV VSS VSS sg13_hv_nmos w=1u l=4u ng=1       $ mirror load output
 xmfn FDRN FGATE FS VSS sg13_hv_nmos w=2u l=0.5u ng=1      $ small gate: FGATE must slew 0.45 V in about 20 ns
+xcfg FGATE VSS cap_cmim w=3.5u l=3.5u                      $ 19 fF: follower loop phase margin, still slews 0.45 V in 15 ns
 xrdga FS FSM VSS rppd w=0.5u l=38.5u b=9                  $ Rdeg = 2 R1 units in series, 400 kOhm
 xrdgb FSM VSS VSS rppd w=0.5u l=38.5u b=9
 
