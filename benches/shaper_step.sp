@@ -58,22 +58,43 @@ optran 1 1 1 100n 60u 0
 
 tran 2n 40u
 meas tran shape_rest_v find v(shape) at=4.9u
-let t0 = 5e-6
-let ev = 0
-foreach q 0.8 8 80 160
-  let t1 = t0+3e-6
-  meas tran base find v(shape) at=$&t0
-  meas tran pk max v(shape) from=$&t0 to=$&t1
-  meas tran pkbase find v(peak) at=$&t0
-  let tm = t0+4.9e-6
-  meas tran held find v(peak) at=$&tm
-  let g = 1000*(pk-base)/$q
-  let gh = 1000*(held-pkbase)/$q
-  let ev = ev+1
-  echo "shape_gain_$&ev = $&g"
-  echo "held_gain_$&ev = $&gh"
-  let t0 = t0+10e-6
-end
+* gain per charge at SHAPE and as held on PEAK
+meas tran base_0p8fc find v(shape) at=5u
+meas tran pk_0p8fc max v(shape) from=5u to=8u
+meas tran pkbase_0p8fc find v(peak) at=5u
+meas tran held_0p8fc find v(peak) at=9.9u
+let shape_gain_0p8fc = 1000*(pk_0p8fc-base_0p8fc)/0.8
+let held_gain_0p8fc = 1000*(held_0p8fc-pkbase_0p8fc)/0.8
+echo "shape_gain_0p8fc = $&shape_gain_0p8fc"
+echo "held_gain_0p8fc = $&held_gain_0p8fc"
+
+meas tran base_8fc find v(shape) at=15u
+meas tran pk_8fc max v(shape) from=15u to=18u
+meas tran pkbase_8fc find v(peak) at=15u
+meas tran held_8fc find v(peak) at=19.9u
+let shape_gain_8fc = 1000*(pk_8fc-base_8fc)/8
+let held_gain_8fc = 1000*(held_8fc-pkbase_8fc)/8
+echo "shape_gain_8fc = $&shape_gain_8fc"
+echo "held_gain_8fc = $&held_gain_8fc"
+
+meas tran base_80fc find v(shape) at=25u
+meas tran pk_80fc max v(shape) from=25u to=28u
+meas tran pkbase_80fc find v(peak) at=25u
+meas tran held_80fc find v(peak) at=29.9u
+let shape_gain_80fc = 1000*(pk_80fc-base_80fc)/80
+let held_gain_80fc = 1000*(held_80fc-pkbase_80fc)/80
+echo "shape_gain_80fc = $&shape_gain_80fc"
+echo "held_gain_80fc = $&held_gain_80fc"
+
+meas tran base_160fc find v(shape) at=35u
+meas tran pk_160fc max v(shape) from=35u to=38u
+meas tran pkbase_160fc find v(peak) at=35u
+meas tran held_160fc find v(peak) at=39.9u
+let shape_gain_160fc = 1000*(pk_160fc-base_160fc)/160
+let held_gain_160fc = 1000*(held_160fc-pkbase_160fc)/160
+echo "shape_gain_160fc = $&shape_gain_160fc"
+echo "held_gain_160fc = $&held_gain_160fc"
+
 * peaking time and X at the 8 fC and 160 fC events
 let dsh = deriv(v(shape))
 meas tran tpk when dsh=0 fall=1 from=15.03u to=17u

@@ -3,7 +3,7 @@
 .subckt shaper VDD VSS X VREF VBASE SHAPE IREFP IREFN
 
 * bias references
-xmprf IREFP IREFP VDD VDD sg13_hv_pmos w=1u l=20u ng=1    $ L 20u: strong inversion, so the 0.5 uA X bias adds little noise
+xmprf IREFP IREFP VDD VDD sg13_hv_pmos w=1u l=20u ng=1    $ L 20u: strong inversion, so the 0.4 uA X bias adds little noise
 xmnrf IREFN IREFN VSS VSS sg13_hv_nmos w=1u l=8u ng=1     $ L 8u: strong inversion for the sink at SHAPE
 
 * current buffer holding X at VREF
@@ -12,7 +12,7 @@ xmbuf V1 GBUF X X sg13_hv_pmos w=20u l=0.5u ng=2          $ wide: weak inversion
 * The buffer sits in its own n-well tied to X, because with the bulk at VDD its threshold would push GBUF below VSS.
 
 * buffer regulator
-* The loop only has to hold X at VREF against leakage and offsets, so it crosses over near 100 kHz.
+* The loop only has to hold X at VREF against leakage and offsets, so it crosses over near 90 kHz.
 * A faster loop rings against the X pole inside the shaping window and pumps charge into V1, more
 * for small events than for large ones, because the buffer compresses the large ones.
 xmrta RTAIL IREFP RTS1 VDD sg13_hv_pmos w=1u l=20u ng=1   $ five unit lengths in series: about 20 nA tail
@@ -27,6 +27,8 @@ xmrmr GBUF RDR VSS VSS sg13_hv_nmos w=1u l=4u ng=1        $ mirror load output, 
 xcg GBUF VSS cap_cmim w=18u l=18u                         $ about 0.5 pF dominant pole
 
 * CR stage
+* The rppd resistors of this block add up to about 1.8 MOhm, some 7000 squares at 0.5 um, which
+* is roughly 0.005 mm2 once drawn with spacing. The cap_cmim total is about 800 um2.
 xc1 V1 VSS cap_cmim w=20.5u l=20.5u                       $ 0.64 pF: tau 130 ns with R1, V1 steps 0.5 V at 160 fC
 xr1 V1 VSS VSS rppd w=0.5u l=38.5u b=9                    $ 200 kOhm unit: V1 rests at 0.4 uA x R1 = 80 mV
 
