@@ -4,7 +4,8 @@
 .param ileak=0
 
 vdd vdd 0 {vdd}
-vref_src vref 0 dc 1.0 ac 0
+vref_src vref_s 0 dc 1.0 ac 0
+rvref vref_s vref 1k
 vbase_src vbase_s 0 0.6
 rvbase vbase_s vbase 1k
 cvbase vbase 0 100p

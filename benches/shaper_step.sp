@@ -125,5 +125,9 @@ meas tran shape_max_leak_v max v(shape) from=35u to=38u
 meas tran pk160 max v(shape) from=35u to=38u
 let gl = 1000*(pk160-shape_rest_leak_v)/160
 echo "shape_gain_leak = $&gl"
+meas tran pkbase_leak find v(peak) at=35u
+meas tran held_leak find v(peak) at=39.9u
+let ghl = 1000*(held_leak-pkbase_leak)/160
+echo "held_gain_leak = $&ghl"
 .endc
 .end
