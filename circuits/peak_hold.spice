@@ -34,8 +34,8 @@ xmndn NDN NDN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       $ diode
 xmnmd CG NDN VSS VSS sg13_hv_nmos w=0.42u l=1u ng=1       $ pulls CG down as FB falls below SHAPE, 0.84 of its diode
 
 * limited charger
-xmlim LIM IREFP VDD VDD sg13_hv_pmos w=20u l=0.5u ng=2    $ limits the charge current to about 20 uA
-xmch FB CG CHS VDD sg13_hv_pmos w=8u l=0.5u ng=2          $ charger, 17 uA with about 0.4 V of gate drive
+xmlim LIM IREFP VDD VDD sg13_hv_pmos w=20u l=0.5u ng=2    $ limits the charge current to about 25 uA (22 uA at slow_cold)
+xmch FB CG CHS VDD sg13_hv_pmos w=8u l=0.5u ng=2          $ charger, short and wide to reach the limit with little gate drive
 xrchs LIM CHS VSS rppd w=0.5u l=28u b=1                   $ about 30 kOhm degeneration: the loop gain grows 2x, not 6x, from 1 to 17 uA
 * The OTA senses the charger side of Rlead, so the charge current adds a lead term and the
 * two integrators at CG and PEAK keep a phase margin. No current flows in Rlead once PEAK holds.
