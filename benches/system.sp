@@ -8,7 +8,7 @@ vclk clk_source 0 pulse(0 {vdd_logic} 50n 2n 2n 48n 100n)
 rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 0 300n 0 302n {vdd_logic})
 rrst rst_source rst_n 1k
-vstart start_source 0 pwl(0 0 3u 0 3.002u {vdd_logic} 3.3u {vdd_logic} 3.302u 0)
+vstart start_source 0 pwl(0 0 7u 0 7.002u {vdd_logic} 7.3u {vdd_logic} 7.302u 0)
 rstart start_source start 1k
 vpeak_reset_in peak_reset_in_source 0 pwl(0 0 0.5u 0 0.502u {vdd_logic} 2u {vdd_logic} 2.002u 0)
 rpeak_reset_in peak_reset_in_source peak_reset_in 1k
@@ -22,9 +22,14 @@ cpeak_reset_in peak_reset_in 0 5f
 vstep_source vstep_source 0 0.8
 rstep vstep_source vstep 1k
 vhold hold 0 0
-* VTH is set after a first run, from the held baseline plus 20 fC
-vth_source vth_source 0 2.5
-rth vth_source vth 1k
+* The microcontroller's threshold: PEAK after a reset with no event, plus 20 fC at 8 mV/fC, sampled at
+* 5.9 us and held. This is a model of the microcontroller and its DAC, not of the channel.
+bthreshold threshold_track 0 v = v(peak) + 20*8m
+sthreshold threshold_track threshold_hold sample 0 sample_switch
+vsample sample 0 pwl(0 1 5.9u 1 5.901u 0)
+.model sample_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
+cthreshold threshold_hold 0 10p
+rth threshold_hold vth 1k
 
 * sequencer, compiled by make logic
 .model input_bridge adc_bridge(in_low={0.3*vdd_logic} in_high={0.7*vdd_logic} rise_delay=1n fall_delay=1n)
@@ -39,19 +44,11 @@ rreset_drive reset_drive reset 1k
 rinject_drive inject_drive inject 1k
 
 .control
-* baseline as the microcontroller reads it: PEAK after a reset with no event
-save v(peak) v(vddl)
-tran 5n 6u
-meas tran baseline find v(peak) at=5.9u
-let threshold = baseline + 20 * 8m
-set threshold_volts = "$&threshold"
-alter vth_source dc=$threshold_volts
-print baseline threshold
-
-save v(vddl) v(xdut.inject_hv) v(vdd) v(hit) v(done) v(pass) v(count3) v(count2) v(count1) v(count0) v(xdut.shape) v(peak)
-tran 5n 55u 0 10n
+save v(vddl) v(xdut.inject_hv) v(vdd) v(hit) v(done) v(pass) v(count3) v(count2) v(count1) v(count0) v(xdut.shape) v(peak) v(vth)
+tran 5n 58u 0 10n
 
 let n = length(time) - 1
+let threshold = v(vth)[n]
 let half_vdd = v(vdd)[n]/2
 let half_vddl = v(vddl)[n]/2
 let above = v(xdut.inject_hv) gt half_vdd
@@ -61,6 +58,6 @@ let counted = 8*(v(count3)[n] gt half_vddl) + 4*(v(count2)[n] gt half_vddl) + 2*
 let count_error = abs(counted - fired)
 let done_level = v(done)[n] gt half_vddl
 let pass_level = v(pass)[n] gt half_vddl
-print fired counted count_error done_level pass_level
+print threshold fired counted count_error done_level pass_level
 .endc
 .end
