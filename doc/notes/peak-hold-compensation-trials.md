@@ -1,0 +1,29 @@
+# Peak hold: compensation trials
+
+The netlist is unchanged. None of the variants below met the phase margin row and the held-peak accuracy at the same time. We measured them with peak_loop and also with the loop broken at the OTA's feedback gates. The two methods agree within 2 degrees.
+
+## Where the phase goes
+
+At the crossover (8 to 18 MHz), the charger and the hold node behave almost ideally. The OTA loses 18 to 32 degrees beyond its integrator, mostly at the mirror diodes of the feedback path (PDB, NDG). Those poles are set by about 0.1 uA against the gate capacitance of the mirror and the drain capacitance of the 4 um input device.
+
+## The lead delay limits the zero
+
+Because the OTA regulates the charger side of Rlead, PEAK follows SHAPE delayed by Rlead times the hold and load capacitance. When SHAPE turns over, the charger stops and PEAK is left short by about half the square of that delay over the shaping time. With a 2 pF hold capacitor the delay is 50 ns, and the held peak fell 2% below SHAPE at 80 and 160 fC at typical. A 2.5x stronger charger limit did not help. That delay has to stay near 30 ns, so the zero must stay near 5 MHz. The margin then has to come from the OTA.
+
+## Release offset
+
+The 0.84 width ratio corrects for channel-length modulation only at the VDD and CG level it was tuned at. Cascoding only the CG pull-downs turned the offset into a steady -8 mV at every corner. The turnaround mirrors (xmpma, xmnma) still had about 2 V more drain voltage than their diodes. Both turnarounds and the pull-downs need cascodes. Their gate voltages are taken from a second diode stacked on each reference pin, so no current is added. With 4 um inputs and 1 um mirrors, the operating-point offset was then 0.7 to 3 mV and depended only on where CG settles, because the PMOS pull-ups are not cascoded. That version lost 3 degrees of margin.
+
+## Results
+
+| Variant | PM typ / slow_cold / fast_hot (deg) | Release offset typ / sc / fh (mV) | Held minus SHAPE at typical |
+|---|---|---|---|
+| present netlist | 39.6 / 41.7 / 34.9 | 0.4 / -4.0 / 4.9 | +13% at 0.8 fC, +2.2% at 8 fC, -0.4% at 160 fC |
+| cascodes, 2 um inputs, short NMOS mirrors, 2 pF hold, pull-downs 0.47 um | 51.9 / 53.9 / 47.3 (0.46 um) | 0.2 / -2.1 / 2.7 | +3.3% at 8 fC, -1.9% at 80 fC, +2.8% at 160 fC |
+| cascodes, 1 um inputs, every mirror L 0.5 um, Rchs 20 kOhm, 1 pF hold | 47.3 / 50.2 / 41.4 | 5.2 at typical | +11% at 0.8 fC, +5.3% at 8 fC, +0.4% at 80 fC, -0.1% at 160 fC |
+
+The last variant is the nearest candidate. It still misses at fast_hot with 1 uA drawn, where the crossover (about 8 MHz) sits too close to the zero. It also has a positive release offset, because its short pull-up mirrors are not cascoded. Its pull-down width would still need trimming. Its narrower inputs lower the OTA's transconductance, so the charger turns on later for a small event, and the 8 fC event overshoots more.
+
+## Next steps
+
+We see two options. The first is more OTA current in the feedback-path mirrors only, which moves their poles without moving the crossover. The second is to cascode the diode side of each mirror, so that narrow inputs are not needed to push the poles out. The small-event overshoot comes from the OTA having to slew CG from near VDD to the charger threshold. It needs its own fix, whichever compensation is chosen.
