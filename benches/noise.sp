@@ -15,17 +15,15 @@ rreset reset_source reset 100
 * 4 fC test event for the boosted response; ac 1 for .noise and .ac
 idet det 0 dc 0 ac 1 pulse(0 0.8u 6u 1n 1n 4n 1)
 
-* .noise runs at the resting bias. The density is referred to the detector current and weighted by the
-* boosted channel's transfer, because every measured event is boosted; the peak comes from the same channel.
+* .noise runs at the resting bias, with every device's spectrum kept. The core's share is rescaled by the
+* boosted transfer, because every measured event is boosted; the peak comes from the same channel.
 .control
 op
 let supply = v(vdd)
 set supply_volts = "$&supply"
-noise v(xdut.shape) idet dec 20 1k 200meg
+noise v(xdut.shape) idet dec 20 1k 200meg 1
 setplot noise1
 write noise_spectrum.raw all
-setplot noise2
-print all
 alter vhold_source dc=$supply_volts
 ac dec 20 1k 200meg
 write noise_boost_ac.raw v(xdut.shape)

@@ -99,21 +99,42 @@ def testpulse(folder):
     _say("error_pct", abs(test_gain / external_gain - 1) * 100)
 
 
-def noise(folder):
-    """Resting input-referred density, weighted by the boosted channel's transfer to SHAPE, over the peak of
-    that channel's response to one electron."""
+def noise(folder, front=".xdut.xcore."):
+    """ENC of a boosted event, from the resting .noise run.
+
+    Every measured event is boosted, so the CSA core's own noise reaches SHAPE through the boosted transfer:
+    its resting output density is scaled by |H_boost / H_rest|. Noise that enters after the core (shaper, peak
+    hold, discriminator, bias) does not care how the core is biased and is taken as it is. The sum is divided
+    by the peak of the boosted channel's response to one electron."""
     spectrum = _plot(folder, "noise_spectrum.raw", "noise")
     boosted = _plot(folder, "noise_boost_ac.raw", "ac")
     pulse = _plot(folder, "noise_pulse.raw")
-    frequency, density = spectrum["frequency"], spectrum["inoise_spectrum"]
-    transfer = np.interp(frequency, boosted["frequency"], np.abs(boosted["v(xdut.shape)"]))
+    frequency, total = spectrum["frequency"], spectrum["onoise_spectrum"]
+    named = {name for name in spectrum.variables if name.startswith("onoise_") and name != "onoise_spectrum"}
+    devices = sorted(name for name in named if name.rsplit("_", 1)[0] not in named)  # a component is its device's name and a suffix
+    if not devices:
+        raise MeasurementError("the noise spectrum holds no device contributions; run .noise with a summary interval")
+    squares = {name: spectrum[name] ** 2 for name in devices}
+    share = sum(squares.values()) / np.maximum(total ** 2, 1e-300)
+    if np.any(np.abs(share - 1) > 0.05):
+        raise MeasurementError(f"the device contributions do not add up to the total (from {share.min():.3g} to {share.max():.3g})")
+    rest = total / spectrum["inoise_spectrum"]
+    ratio = np.interp(frequency, boosted["frequency"], np.abs(boosted["v(xdut.shape)"])) / rest
     time, shape, current = pulse["time"], pulse["v(xdut.shape)"], pulse["i(vsense)"]
     onset = time[np.argmax(np.abs(current) > 0.1 * np.abs(current).max())]
     height, _ = pulse_peak(time, shape, onset - 10e-9)
-    electrons = abs(np.trapezoid(current, time)) * 1e15 * ELECTRONS_PER_FC
-    _say("shape_peak_uv_e", height / electrons * 1e6)
-    _say("enc_unweighted_e", enc_electrons(frequency, spectrum["onoise_spectrum"], height / electrons))
-    _say("enc_e", enc_electrons(frequency, density, height / electrons, transfer))
+    per_electron = height / (abs(np.trapezoid(current, time)) * 1e15 * ELECTRONS_PER_FC)
+    weighted = {name: square * (ratio ** 2 if front in name else 1) for name, square in squares.items()}
+    electrons = {name: enc_electrons(frequency, np.sqrt(value), per_electron) for name, value in weighted.items()}
+    for name in sorted(electrons, key=electrons.get, reverse=True)[:8]:
+        print(f"contribution {name.removeprefix('onoise_')}: {electrons[name]:.0f} e")
+    front_part = np.sqrt(sum(value for name, value in weighted.items() if front in name))
+    back_part = np.sqrt(sum(value for name, value in weighted.items() if front not in name))
+    _say("shape_peak_uv_e", per_electron * 1e6)
+    _say("enc_core_e", enc_electrons(frequency, front_part, per_electron))
+    _say("enc_after_core_e", enc_electrons(frequency, back_part, per_electron))
+    _say("enc_unweighted_e", enc_electrons(frequency, total, per_electron))
+    _say("enc_e", enc_electrons(frequency, np.sqrt(front_part ** 2 + back_part ** 2), per_electron))
 
 
 def powerup(folder, tolerance=5e-3):
