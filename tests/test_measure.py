@@ -172,3 +172,24 @@ def test_event_heights_skip_solver_noise():
     noisy = current + 1e-12 * np.sin(np.arange(len(time)))
     found = event_heights(time, peak, reset, noisy, 0.6)
     assert [event["charge_fc"] for event in found] == pytest.approx([2.0, 20.0, 160.0], rel=1e-3)
+
+
+def test_post_noise_rescales_only_the_core(tmp_path, capsys):
+    cases.write_noise_case(tmp_path)
+    assert post.main(["noise", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    per_electron = cases.PULSE_HEIGHT / (cases.PULSE_CHARGE_FC * ELECTRONS_PER_FC)
+    band = np.sqrt(cases.NOISE_BAND[1] - cases.NOISE_BAND[0])
+    core = cases.BOOST_RATIO * cases.FRONT_DENSITY * band / per_electron
+    rest = cases.BACK_DENSITY * band / per_electron
+    assert float(printed["enc_core_e"]) == pytest.approx(core, rel=2e-3)
+    assert float(printed["enc_after_core_e"]) == pytest.approx(rest, rel=2e-3)
+    assert float(printed["enc_e"]) == pytest.approx(np.hypot(core, rest), rel=2e-3)
+
+
+def test_post_noise_needs_device_spectra(tmp_path):
+    cases.write_noise_case(tmp_path)
+    plot = read_raw(tmp_path / "noise_spectrum.raw")[0]
+    write_raw(tmp_path / "noise_spectrum.raw", "Noise Spectral Density Curves",
+              {"frequency": plot["frequency"], "inoise_spectrum": plot["inoise_spectrum"], "onoise_spectrum": plot["onoise_spectrum"]})
+    assert post.main(["noise", str(tmp_path)]) == 1

@@ -35,6 +35,38 @@ def event_record(charges=EVENTS, gain=GAIN, reset_high=1.2):
     return time, peak, reset, current
 
 
+FRONT_DENSITY = 6e-9  # V/rtHz at SHAPE from the core, at rest
+BACK_DENSITY = 8e-9  # V/rtHz at SHAPE from the shaper
+BOOST_RATIO = 2.0  # boosted over resting transfer
+REST_TRANSFER = 5e6  # V/A at SHAPE per ampere at IN, at rest
+PULSE_CHARGE_FC = 4.0
+PULSE_HEIGHT = 0.032  # V at SHAPE for PULSE_CHARGE_FC
+
+
+def write_noise_case(folder):
+    """A resting spectrum with one core device and one shaper device, a boosted transfer twice the resting
+    one, and a 4 fC pulse of known height: the ENC is known in closed form."""
+    folder = Path(folder)
+    frequency = np.logspace(np.log10(NOISE_BAND[0]), np.log10(NOISE_BAND[1]), 401)
+    front = np.full_like(frequency, FRONT_DENSITY)
+    back = np.full_like(frequency, BACK_DENSITY)
+    total = np.hypot(front, back)
+    write_raw(folder / "noise_spectrum.raw", "Noise Spectral Density Curves", {
+        "frequency": frequency, "inoise_spectrum": total / REST_TRANSFER, "onoise_spectrum": total,
+        "onoise_n.xdut.xcore.xamp.xm1.nsg13_hv_pmos": front,
+        "onoise_n.xdut.xcore.xamp.xm1.nsg13_hv_pmos_idid": front,
+        "onoise_n.xdut.xshaper.xr1.nr1": back,
+        "onoise_n.xdut.xshaper.xr1.nr1_thermal": back})
+    write_raw(folder / "noise_boost_ac.raw", "AC Analysis",
+              {"frequency": frequency, "v(xdut.shape)": np.full_like(frequency, BOOST_RATIO * REST_TRANSFER) + 0j},
+              complex_values=True)
+    time = np.arange(0, 3e-6, 1e-9)
+    current = np.where((time >= 1e-6) & (time < 1.05e-6), PULSE_CHARGE_FC * 1e-15 / 50e-9, 0.0)
+    write_raw(folder / "noise_pulse.raw", "Transient Analysis",
+              {"time": time, "v(xdut.shape)": BASELINE + crrc(time, 1.05e-6, PULSE_HEIGHT), "i(vsense)": current})
+    return folder
+
+
 def write_cases(folder):
     folder = Path(folder)
     time = np.linspace(0, 2e-6, 2001)
