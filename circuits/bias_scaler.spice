@@ -1,5 +1,5 @@
 * Bias scaler: edge detector on OUT, boost generator, reference gate of the input pair
-.subckt bias_scaler VDD VSS IN OUT VREF INREF HOLD BOOSTP BOOSTN MFG VBP VBN
+.subckt bias_scaler VDD VSS IN OUT VREF INREF HOLD INJ RAMP BOOSTP BOOSTN MFG VBP VBN
 
 * coupling
 XCC OUT EDGE cap_cmim w=8.1u l=8.1u                      $ unit cell, 100 fF
@@ -7,41 +7,56 @@ XCC OUT EDGE cap_cmim w=8.1u l=8.1u                      $ unit cell, 100 fF
 * auto-zeroed gain stage
 * The stage is biased by its own output through a subthreshold MOS of several hundred MOhm,
 * so its offset never reaches the threshold stage.
-XMA DET1 EDGE VSS VSS sg13_hv_nmos w=1u l=2u ng=1        $ L 2u: gain about 40 with the long load
-XMLA DET1 VBP VDD VDD sg13_hv_pmos w=2u l=10u ng=1       $ 0.4x reference: 100 nA, large area for matching
+XMA DET1 EDGE VSS VSS sg13_hv_nmos w=2u l=1u ng=1        $ 400 nA: gm for a fast first stage, small gate on EDGE
+XMLA DET1 VBP VDD VDD sg13_hv_pmos w=3.2u l=4u ng=1      $ 1.6x reference: 400 nA
 XMRF DET1 VGR EDGE VSS sg13_hv_nmos w=0.3u l=10u ng=1    $ 1/333 of MGR: high-pass near 1 us
 XMGS VGR VBP VDD VDD sg13_hv_pmos w=0.3u l=6u ng=1       $ 0.1x reference: 25 nA
 XMGR VGR VGR VGA VSS sg13_hv_nmos w=10u l=1u ng=2        $ replica of the feedback resistor
-XMGA VGA VGA VSS VSS sg13_hv_nmos w=1u l=2u ng=1         $ copy of MA: VGA tracks EDGE
+XMGA VGA VGA VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       $ MA at its current density: VGA tracks EDGE
 
 * pull-up path for EDGE
 * Once OUT falls after a large event, EDGE sits below its trip point and DET1 high.
 * This PMOS, off at rest, then conducts and returns EDGE within a few hundred ns.
 XMRP DET1 VGP EDGE VDD sg13_hv_pmos w=0.3u l=10u ng=1    $ 1/333 of MGP
 XMGT TRIP VBP VDD VDD sg13_hv_pmos w=1u l=10u ng=1        $ 0.2x reference: 50 nA
-XMGB TRIP TRIP VSS VSS sg13_hv_nmos w=1u l=2u ng=1        $ copy of MA: TRIP tracks EDGE
+XMGB TRIP TRIP VSS VSS sg13_hv_nmos w=1u l=1u ng=1        $ MA at its current density: TRIP tracks EDGE
 XMGP VGP VGP TRIP VDD sg13_hv_pmos w=10u l=1u ng=2        $ replica of the pull-up path
 XMGN VGP VBN VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1        $ 0.1x reference: 25 nA
 
 * threshold stage
 * MB runs at a third of the current density of MA, so DET2 only rises once DET1 has
 * fallen by about 40 mV, twice the 3-sigma offset of MA, MB and their loads.
-XMB DET2 DET1 VSS VSS sg13_hv_nmos w=3u l=2u ng=1        $ a third of the current density of MA: 40 mV threshold
-XMLB DET2 VBP VDD VDD sg13_hv_pmos w=2u l=10u ng=1       $ 0.4x reference: 100 nA
+XMB DET2 DET1 VSS VSS sg13_hv_nmos w=6u l=1u ng=1        $ a third of the current density of MA: 40 mV threshold
+XMLB DET2 VBP VDD VDD sg13_hv_pmos w=3.2u l=4u ng=1      $ 1.6x reference: 400 nA charges DET2 in a few ns
 
 * fire logic
-XMN1 FIREB DET2 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1    $ skewed: trips near 0.8 V on the slow DET2
-XMN2 FIREB HOLD VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1  $ minimum gates
-XMP1 NOR1 DET2 VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1     $ weak side of the skewed input
-XMP2 FIREB HOLD NOR1 VDD sg13_hv_pmos w=0.3u l=0.5u ng=1
-XMN3 FIRE FIREB VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
-XMP3 FIRE FIREB VDD VDD sg13_hv_pmos w=0.6u l=0.5u ng=1
+* Every rise of DET2 empties the timer node, which then refills at a fixed rate, so FIRE
+* stays high for about 0.8 us after the last edge. The boost's own onset glitch on OUT
+* can therefore not cut the boost short.
+XMN1 TIMER DET2 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1    $ empties the timer within a few ns
+XMN2 TIMER HOLD VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1  $ minimum gate
+XMP1 TIMER VBP VDD VDD sg13_hv_pmos w=0.4u l=4u ng=1     $ 0.2x reference: 50 nA refill sets the boost length
+XCT TIMER VSS cap_cmim w=5u l=5u                         $ 40 fF timer capacitor
+XMN3 FIRE TIMER VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1    $ long: trips late in the refill, little current on the slow ramp
+XMP3 FIRE TIMER VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
+XMN4 FIREB FIRE VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1  $ drives the clamp switch gate
+XMP4 FIREB FIRE VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+
+* quiet during the injector return
+* The plate's return pulls OUT down by tens of mV, and OUT comes back up when the return
+* ramp ends, which looks like an event. DET2 is therefore held low from the fall of INJ
+* until the injector's ramp has passed about VDD - 0.6 V, some 20 us later.
+XMQP1 QUIETP RAMP VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1   $ strong: holds QUIET high until RAMP nears VDD
+XMQP2 QUIET INJ QUIETP VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMQN1 QUIET VBN VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1     $ 0.1x reference: 25 nA, nothing at rest
+XMQN2 QUIET INJ VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1   $ ends the quiet time at the next injection
+XMQD DET2 QUIET VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1     $ outruns the 400 nA of MLB
 
 * boost clamp while firing
-XMBD CLAMP CLAMP VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4   $ 1/28.5 of MTB: the clamp current sets the peak tail boost
-XMFS CLAMP FIRE FIRED VSS sg13_hv_nmos w=2u l=0.5u ng=1  $ switch
-XMFI FIRED VBN VSS VSS sg13_hv_nmos w=32u l=4u ng=16     $ 16x reference: 4 uA slews BOOSTP in about 100 ns
-XMSW BOOSTP FIREB CLAMP VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ ties the boost gate to the clamp
+XMBD CLAMP CLAMP VDD VDD sg13_hv_pmos w=40u l=0.5u ng=20 $ 1/5.7 of MTB: the clamp current sets the peak tail boost
+XMFS CLAMP FIRE FIRED VSS sg13_hv_nmos w=4u l=0.5u ng=1  $ switch
+XMFI FIRED VBN VSS VSS sg13_hv_nmos w=40u l=1u ng=8      $ 80x reference by W/L: 20 uA slews BOOSTP in about 20 ns, short L keeps IREFN light
+XMSW BOOSTP FIREB CLAMP VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ small: little channel charge into BOOSTP when the clamp opens
 
 * decay
 * After the clamp opens, BOOSTP floats on the gate capacitance of the boost devices
@@ -49,8 +64,8 @@ XMSW BOOSTP FIREB CLAMP VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ ties the boost gate 
 XMDK BOOSTP VBP VDD VDD sg13_hv_pmos w=0.4u l=4u ng=1    $ 0.2x reference: 50 nA
 
 * sink boost
-XMBS BOOSTN BOOSTP VDD VDD sg13_hv_pmos w=24u l=0.5u ng=12 $ 3x MBD: 12 uA peak
-XMBN BOOSTN BOOSTN VSS VSS sg13_hv_nmos w=10u l=0.5u ng=4 $ 1/5.75 of each sink boost device
+XMBS BOOSTN BOOSTP VDD VDD sg13_hv_pmos w=72u l=0.5u ng=36 $ 1.8x MBD: 36 uA peak keeps BOOSTN within a few ns of the tail
+XMBN BOOSTN BOOSTN VSS VSS sg13_hv_nmos w=30u l=0.5u ng=12 $ 1/1.92 of each sink boost device
 
 * BOOSTN keep-alive
 * A standing 44 nA holds BOOSTN near threshold, so the sink boost starts with the tail

@@ -1,5 +1,5 @@
 * Test capacitor with a fast injecting edge and a slow return to VSTEP
-.subckt test_injector VDD VSS IN VSTEP INJ VBP
+.subckt test_injector VDD VSS IN VSTEP INJ VBP RAMP
 
 XCTEST IN PLATE cap_cmim w=8.1u l=8.1u                   $ unit cell, 100 fF, matched to CF
 
