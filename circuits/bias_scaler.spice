@@ -61,7 +61,7 @@ XMSW BOOSTP FIREB CLAMP VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ small: little channe
 * decay
 * After the clamp opens, BOOSTP floats on the gate capacitance of the boost devices
 * and a small current pulls it up to VDD, so the boost decays over about 1 us.
-XMDK BOOSTP VBP VDD VDD sg13_hv_pmos w=0.4u l=4u ng=1    $ 0.2x reference: 50 nA
+XMDK BOOSTP VBP VDD VDD sg13_hv_pmos w=0.8u l=4u ng=1    $ 0.4x reference: 100 nA
 
 * sink boost
 XMBS BOOSTN BOOSTP VDD VDD sg13_hv_pmos w=72u l=0.5u ng=36 $ 1.8x MBD: 36 uA peak keeps BOOSTN within a few ns of the tail
@@ -82,8 +82,8 @@ XMRR5 RR5 MFG RR4 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 XMRR6 RR6 MFG RR5 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 XMRR7 RR7 MFG RR6 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 XMRR8 INREF MFG RR7 VSS sg13_hv_nmos w=0.3u l=10u ng=1
-XCCI IN BOOSTP cap_cmim w=4u l=4u                       $ 25 fF: cancels the common-source kick on IN
-XCCR INREF BOOSTP cap_cmim w=4u l=4u                     $ same on the reference gate
+XCCI IN BOOSTP cap_cmim w=3.8u l=3.8u                       $ 23 fF: cancels the common-source kick on IN
+XCCR INREF BOOSTP cap_cmim w=3.8u l=3.8u                     $ same on the reference gate
 XCREF1 INREF VSS cap_cmim w=19.5u l=19.5u                $ four 570 fF cells: IN with its 2 pF detector
 XCREF2 INREF VSS cap_cmim w=19.5u l=19.5u
 XCREF3 INREF VSS cap_cmim w=19.5u l=19.5u

@@ -32,8 +32,8 @@ XMPC1 OUT MIR OUTT VDD sg13_hv_pmos w=40u l=1u ng=8      $ matches MPC2
 * branch boost
 * Most of the 11 uA that each branch gains under boost is fed from these sources, so the
 * mirror does not have to slew with it and OUT stays put when the boost turns on.
-XMPB1 OUTT BOOSTP VDD VDD sg13_hv_pmos w=24u l=0.5u ng=12 $ 0.6x boost clamp: 12 uA, most of the branch step
-XMPB2 MIRT BOOSTP VDD VDD sg13_hv_pmos w=24u l=0.5u ng=12 $ matches MPB1
+XMPB1 OUTT BOOSTP VDD VDD sg13_hv_pmos w=30u l=0.5u ng=15 $ 0.75x boost clamp: 15 uA, nearly all of the branch step
+XMPB2 MIRT BOOSTP VDD VDD sg13_hv_pmos w=30u l=0.5u ng=15 $ matches MPB1
 
 * cascode gate bias
 XMVC VCN IREFP VDD VDD sg13_hv_pmos w=2u l=4u ng=1         $ 0.25 uA into the diode stack
