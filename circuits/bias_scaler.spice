@@ -29,6 +29,23 @@ XMGN VGP VBN VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1        $ 0.1x reference: 25 n
 XMB DET2 DET1 VSS VSS sg13_hv_nmos w=6u l=1u ng=1        $ a third of the current density of MA: 40 mV threshold
 XMLB DET2 VBP VDD VDD sg13_hv_pmos w=3.2u l=4u ng=1      $ 1.6x reference: 400 nA charges DET2 in a few ns
 
+* fast path on IN
+* At rest the CSA needs tens of ns before OUT moves, while IN dips by Q/Ct at once. This
+* copy of the gain and threshold stages, coupled from IN with the opposite sign, starts
+* the boost within a few ns for events of a few fC and more.
+XCI IN EDGEI cap_cmim w=5.8u l=5.8u                      $ 50 fF: small beside the 2.5 pF on IN
+XMAI DET1I EDGEI VSS VSS sg13_hv_nmos w=2u l=1u ng=1     $ copy of MA
+XMLAI DET1I VBP VDD VDD sg13_hv_pmos w=3.2u l=4u ng=1    $ 1.6x reference: 400 nA
+XMRFI DET1I VGR EDGEI VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ a tenth of MRF: high-pass near 100 ns, so the slow drift of IN after a boost is ignored
+XMRPI DET1I VGP EDGEI VDD sg13_hv_pmos w=0.3u l=1u ng=1  $ a tenth of MRP
+XMBI DET2I DET1I VSS VSS sg13_hv_nmos w=0.3u l=0.9u ng=1   $ at rest a third of its load: DET1I must rise by about 40 mV
+XMLBI DET2I VBP VDD VDD sg13_hv_pmos w=1.6u l=4u ng=1    $ 0.8x reference: 200 nA
+XMNI FASTI DET2I VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 $ NOR with FIRE: the IN path only starts a boost
+XMNF FASTI FIRE VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
+XMPI FASTP DET2I VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMPF FASTI FIRE FASTP VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMTI TIMER FASTI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1   $ empties the timer like MN1
+
 * fire logic
 * Every rise of DET2 empties the timer node, which then refills at a fixed rate, so FIRE
 * stays high for about 0.8 us after the last edge. The boost's own onset glitch on OUT
