@@ -40,10 +40,17 @@ XMRFI DET1I VGR EDGEI VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ a tenth of MRF: high-
 XMRPI DET1I VGP EDGEI VDD sg13_hv_pmos w=0.3u l=1u ng=1  $ a tenth of MRP
 XMBI DET2I DET1I VSS VSS sg13_hv_nmos w=0.3u l=0.9u ng=1   $ at rest a third of its load: DET1I must rise by about 40 mV
 XMLBI DET2I VBP VDD VDD sg13_hv_pmos w=1.6u l=4u ng=1    $ 0.8x reference: 200 nA
-XMNI FASTI DET2I VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 $ NOR with FIRE: the IN path only starts a boost
-XMNF FASTI FIRE VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
+XMNI FASTI DET2I VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 $ NOR with LOCK: the IN path only starts a boost
+XMNF FASTI LOCK VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
 XMPI FASTP DET2I VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-XMPF FASTI FIRE FASTP VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMPF FASTI LOCK FASTP VDD sg13_hv_pmos w=1u l=0.5u ng=1
+
+* IN path lockout
+* The IN path stays off until the timer has refilled to about 2.7 V, some 3 us after the
+* last edge, by when the boost has decayed. The decay moves IN by a few mV, and the IN
+* path would take that for an event. The OUT path still retriggers during the decay.
+XMLP LOCK TIMER VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1     $ strong pull-up: LOCK falls only near the top of the refill
+XMLN LOCK TIMER VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1     $ weak
 XMTI TIMER FASTI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1   $ empties the timer like MN1
 
 * fire logic
