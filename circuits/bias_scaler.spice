@@ -38,7 +38,7 @@ XMAI DET1I EDGEI VSS VSS sg13_hv_nmos w=2u l=1u ng=1     $ copy of MA
 XMLAI DET1I VBP VDD VDD sg13_hv_pmos w=3.2u l=4u ng=1    $ 1.6x reference: 400 nA
 XMRFI DET1I VGR EDGEI VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ a tenth of MRF: high-pass near 100 ns, so the slow drift of IN after a boost is ignored
 XMRPI DET1I VGP EDGEI VDD sg13_hv_pmos w=0.3u l=1u ng=1  $ a tenth of MRP
-XMBI DET2I DET1I VSS VSS sg13_hv_nmos w=0.3u l=0.9u ng=1   $ at rest a third of its load: DET1I must rise by about 40 mV
+XMBI DET2I DET1I VSS VSS sg13_hv_nmos w=0.6u l=2.4u ng=1   $ at rest a quarter of its load: DET1I must rise by about 50 mV, 3 sigma offset near 20 mV
 XMLBI DET2I VBP VDD VDD sg13_hv_pmos w=1.6u l=4u ng=1    $ 0.8x reference: 200 nA
 XMNI FASTI DET2I VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 $ NOR with LOCK: the IN path only starts a boost
 XMNF FASTI LOCK VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
