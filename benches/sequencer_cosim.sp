@@ -54,7 +54,7 @@ Chit_hv hit_hv 0 10f
 
 .control
 save v(vdd) v(vddl) v(inject_hv) v(reset_hv) v(hit) v(done) v(pass) v(count3) v(count2) v(count1) v(count0)
-tran 2n 52u 0 10n
+tran 2n 95u 0 10n
 
 * Injections fired, as rising INJECT edges seen by the channel
 let n = length(time) - 1

@@ -45,7 +45,7 @@ rinject_drive inject_drive inject 1k
 
 .control
 save v(vddl) v(xdut.inject_hv) v(vdd) v(hit) v(done) v(pass) v(count3) v(count2) v(count1) v(count0) v(xdut.shape) v(peak) v(vth)
-tran 5n 58u 0 10n
+tran 5n 100u 0 10n
 
 let n = length(time) - 1
 let threshold = v(vth)[n]

@@ -9,7 +9,7 @@ module sequencer #(
     parameter int RESET_CYCLES = 10,
     parameter int SETTLE_CYCLES = 10,
     parameter int INJECT_CYCLES = 40,
-    parameter int GAP_CYCLES = 60
+    parameter int GAP_CYCLES = 160
 ) (
     input  logic clk,
     input  logic rst_n,

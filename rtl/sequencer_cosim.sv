@@ -6,7 +6,7 @@ module sequencer_cosim #(
     parameter int RESET_CYCLES = 10,
     parameter int SETTLE_CYCLES = 10,
     parameter int INJECT_CYCLES = 40,
-    parameter int GAP_CYCLES = 60
+    parameter int GAP_CYCLES = 160
 ) (
     input  wire [5:0] inputs,
     output wire [7:0] outputs
