@@ -22,5 +22,9 @@ logic-reset:
 	grep -v '\$$finish' $(LOGIC_BUILD)/reset.log
 	grep -q '^reset_unknowns = [0-9]' $(LOGIC_BUILD)/reset.log
 
+# Stock flow and sign-off timing; prints violations, setup_slack_ns and hold_slack_ns
+logic-flow:
+	flow/run_flow.sh
+
 logic-clean:
 	rm -rf $(LOGIC_BUILD)
