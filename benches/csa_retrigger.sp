@@ -21,21 +21,22 @@ RINJ injs inj 1k
 VHOLD holds 0 0
 RHOLD holds hold 1k
 
-* detector: 0.8 fC at 2, 17 and 32 us, each followed by 160 fC
+* detector: 0.8 fC at 2, 17 and 32 us, each followed by 160 fC; a lone 160 fC at 47 us
 CDET in 0 2p
 IDET in 0 pwl(0 0 2u 0 2.001u 0.16u 2.005u 0.16u 2.006u 0
 + 2.3u 0 2.301u 32u 2.305u 32u 2.306u 0
 + 17u 0 17.001u 0.16u 17.005u 0.16u 17.006u 0
 + 17.6u 0 17.601u 32u 17.605u 32u 17.606u 0
 + 32u 0 32.001u 0.16u 32.005u 0.16u 32.006u 0
-+ 32.9u 0 32.901u 32u 32.905u 32u 32.906u 0)
++ 32.9u 0 32.901u 32u 32.905u 32u 32.906u 0
++ 47u 0 47.001u 32u 47.005u 32u 47.006u 0)
 
 * shaper input stand-in: holds X at VREF
 VX x 0 1.0
 
 XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
 
-.tran 2n 42u
+.tran 2n 50u
 .save v(out) v(in) i(vsup) i(vx)
 
 * OUT step of each 160 fC event from the level just before it
@@ -48,6 +49,10 @@ XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
 .meas tran retrigger_300ns_mv_fc param='(peak_300-before_300)/160e-3'
 .meas tran retrigger_600ns_mv_fc param='(peak_600-before_600)/160e-3'
 .meas tran retrigger_900ns_mv_fc param='(peak_900-before_900)/160e-3'
+.meas tran before_lone find v(out) at=47u
+.meas tran peak_lone max v(out) from=47u to=48u
+.meas tran lone_mv_fc param='(peak_lone-before_lone)/160e-3'
+.meas tran retrigger_error_pct param='100*max(max(abs(retrigger_300ns_mv_fc/lone_mv_fc-1),abs(retrigger_600ns_mv_fc/lone_mv_fc-1)),abs(retrigger_900ns_mv_fc/lone_mv_fc-1))'
 
 * charge into X from both events of each pair, against 2 x 160.8 fC
 .meas tran ix0 avg i(vx) from=1.5u to=2u

@@ -45,6 +45,7 @@ xdisc vdd 0 shape vth hit irefp_dc irefn_dc discriminator
 .control
 set noaskquit
 optran 1 1 1 100n 60u 0
+set worst_recovery = 0
 foreach il 0 100n
   alterparam ileak = $il
   reset
@@ -61,6 +62,10 @@ foreach il 0 100n
   let small_error_mv = 1000*(pk_small-sh_small)
   let recovery_offset_mv = 1000*(pk_before2-sh_before2)
   let recovery_error_mv = 1000*(pk_after-sh_after)
+  let recovery_abs = abs(recovery_error_mv)
+  if recovery_abs > $worst_recovery
+    set worst_recovery = $&recovery_abs
+  end
   if $il = 0
     echo "release_offset_mv = $&release_mv"
     echo "small_held_error_mv = $&small_error_mv"
@@ -73,5 +78,6 @@ foreach il 0 100n
     echo "after_fullscale_held_error_leak_mv = $&recovery_error_mv"
   end
 end
+echo "after_full_scale_error_mv = $worst_recovery"
 .endc
 .end
