@@ -4,10 +4,21 @@
 
 * bias references
 xmprf IREFP IREFP VDD VDD sg13_hv_pmos w=1u l=20u ng=1    $ L 20u: strong inversion, so the 0.4 uA X bias adds little noise
-xmnrf IREFN IREFN VSS VSS sg13_hv_nmos w=1u l=8u ng=1     $ L 8u: strong inversion for the sink at SHAPE
+xmnrf IREFN IREFN VSS VSS sg13_hv_nmos w=1u l=24u ng=1    $ L 24u: matches the SHAPE sink
+
+* reference filters
+* The X bias and the SHAPE sink mirror the references several times over, so the noise of the
+* reference diodes and of the bias block would reach the signal multiplied. Both gates are fed
+* through long MOS resistors into cap_cmim, well below the shaping band.
+xmfpa IREFP VSS PFA VDD sg13_hv_pmos w=0.5u l=100u ng=1   $ about 2 MOhm each, strongly on
+xmfpb PFA VSS PBX VDD sg13_hv_pmos w=0.5u l=100u ng=1
+xcpbx VDD PBX cap_cmim w=26u l=26u                        $ about 1 pF
+xmfna IREFN VDD NFA VSS sg13_hv_nmos w=0.5u l=100u ng=1   $ about 1 MOhm each, strongly on
+xmfnb NFA VDD NSK VSS sg13_hv_nmos w=0.5u l=100u ng=1
+xcnsk NSK VSS cap_cmim w=26u l=26u                        $ about 1 pF, plus the sink gate
 
 * current buffer holding X at VREF
-xmpbx X IREFP VDD VDD sg13_hv_pmos w=4u l=20u ng=4        $ 4 units: 0.4 uA sets the buffer gm at rest
+xmpbx X PBX VDD VDD sg13_hv_pmos w=4u l=20u ng=4        $ 4 units: 0.4 uA sets the buffer gm at rest
 xmbuf V1 GBUF X X sg13_hv_pmos w=20u l=0.5u ng=2          $ wide: weak inversion up to about 10 uA, so X rises little on a pulse
 * The buffer sits in its own n-well tied to X, because with the bulk at VDD its threshold would push GBUF below VSS.
 
@@ -40,13 +51,12 @@ xmfld FDV FDV VSS VSS sg13_hv_nmos w=1u l=4u ng=1         $ mirror load diode
 xmfmr FGATE FDV VSS VSS sg13_hv_nmos w=1u l=4u ng=1       $ mirror load output
 xmfn FDRN FGATE FS VSS sg13_hv_nmos w=2u l=0.5u ng=1      $ small gate: FGATE must slew 0.45 V in about 20 ns
 xcfg FGATE VSS cap_cmim w=3.5u l=3.5u                      $ 19 fF: follower loop phase margin, still slews 0.45 V in 15 ns
-xrdga FS FSM VSS rppd w=0.5u l=38.5u b=9                  $ Rdeg = 2 R1 units in series, 400 kOhm
-xrdgb FSM VSS VSS rppd w=0.5u l=38.5u b=9
+xrdg FS VSS VSS rppd w=0.5u l=38.5u b=9                   $ Rdeg = one R1 unit, 200 kOhm: its noise falls against the signal current
 
-* output mirror, 7:2, into C2 || R2
-xmfd FDRN FDRN VDD VDD sg13_hv_pmos w=2u l=2u ng=2        $ diode, 0.2 uA at rest, 1.45 uA at full scale
-xmfo SHAPE FDRN VDD VDD sg13_hv_pmos w=7u l=2u ng=7       $ 7 units: 5 uA peak with 0.5 V headroom at SHAPE 2.5 V
-xmsk SHAPE IREFN VSS VSS sg13_hv_nmos w=7u l=8u ng=7      $ 7 units: cancels the 0.7 uA rest current of the output mirror
+* output mirror, 7:4, into C2 || R2
+xmfd FDRN FDRN VDD VDD sg13_hv_pmos w=4u l=4u ng=4        $ diode, 0.4 uA at rest, 2.9 uA at full scale; L 4u lowers gm
+xmfo SHAPE FDRN VDD VDD sg13_hv_pmos w=7u l=4u ng=7       $ 7 units: 5 uA peak
+xmsk SHAPE NSK VSS VSS sg13_hv_nmos w=7u l=24u ng=7      $ 7 units: cancels the 0.7 uA rest current of the output mirror, L 24u for low gm
 xr2 SHAPE VBASE VSS rppd w=0.5u l=52.5u b=44              $ about 1.23 MOhm: sets the gain with Rdeg and the mirror
 xc2 SHAPE VBASE cap_cmim w=5u l=5u                        $ 38 fF: with the SHAPE parasitics and loads, tau 130 ns with R2
 
