@@ -14,7 +14,8 @@ xmfpa IREFP VSS PFA VDD sg13_hv_pmos w=0.5u l=100u ng=1   $ about 2 MOhm each, s
 xmfpb PFA VSS PBX VDD sg13_hv_pmos w=0.5u l=100u ng=1
 xcpbx VDD PBX cap_cmim w=26u l=26u                        $ about 1 pF
 xmfna IREFN VDD NFA VSS sg13_hv_nmos w=0.5u l=100u ng=1   $ about 1 MOhm each, strongly on
-xmfnb NFA VDD NSK VSS sg13_hv_nmos w=0.5u l=100u ng=1
+xmfnb NFA VDD NFB VSS sg13_hv_nmos w=0.5u l=100u ng=1
+xmfnc NFB VDD NSK VSS sg13_hv_nmos w=0.5u l=100u ng=1
 xcnsk NSK VSS cap_cmim w=26u l=26u                        $ about 1 pF, plus the sink gate
 
 * current buffer holding X at VREF
@@ -31,11 +32,11 @@ xmrtb RTS1 IREFP RTS2 VDD sg13_hv_pmos w=1u l=20u ng=1
 xmrtc RTS2 IREFP RTS3 VDD sg13_hv_pmos w=1u l=20u ng=1
 xmrtd RTS3 IREFP RTS4 VDD sg13_hv_pmos w=1u l=20u ng=1
 xmrte RTS4 IREFP VDD VDD sg13_hv_pmos w=1u l=20u ng=1
-xmrx GBUF X RTAIL VDD sg13_hv_pmos w=4u l=2u ng=1         $ L 2u: offset, X sets the Mpz current
-xmrr RDR VREF RTAIL VDD sg13_hv_pmos w=4u l=2u ng=1       $ matched to the X side
-xmrld RDR RDR VSS VSS sg13_hv_nmos w=1u l=4u ng=1         $ mirror load diode
-xmrmr GBUF RDR VSS VSS sg13_hv_nmos w=1u l=4u ng=1        $ mirror load output, drives GBUF
-xcg GBUF VSS cap_cmim w=18u l=18u                         $ about 0.5 pF dominant pole
+xmrx GBUF X RTAIL VDD sg13_hv_pmos w=8u l=4u ng=2         $ 32 um2: offset, X sets the Mpz current, and low 1/f
+xmrr RDR VREF RTAIL VDD sg13_hv_pmos w=8u l=4u ng=2       $ matched to the X side
+xmrld RDR RDR VSS VSS sg13_hv_nmos w=2u l=8u ng=1         $ mirror load diode, 16 um2 for 1/f
+xmrmr GBUF RDR VSS VSS sg13_hv_nmos w=2u l=8u ng=1        $ mirror load output, drives GBUF
+xcg GBUF VSS cap_cmim w=26u l=26u                         $ about 1 pF dominant pole: the regulator noise reaching X falls with its bandwidth
 
 * CR stage
 * The rppd resistors of this block add up to about 1.8 MOhm, some 7000 squares at 0.5 um, which
@@ -45,16 +46,17 @@ xr1 V1 VSS VSS rppd w=0.5u l=38.5u b=9                    $ 200 kOhm unit: V1 re
 
 * follower forcing V1 across Rdeg
 xmftl FTAIL IREFP VDD VDD sg13_hv_pmos w=6u l=20u ng=6    $ 6 units: 0.6 uA tail for slew on FGATE
-xmfv FDV V1 FTAIL VDD sg13_hv_pmos w=4u l=1u ng=1         $ bulk at VDD on purpose: body effect gives FGATE headroom
-xmfs FGATE FS FTAIL VDD sg13_hv_pmos w=4u l=1u ng=1       $ matched to the V1 side
-xmfld FDV FDV VSS VSS sg13_hv_nmos w=1u l=4u ng=1         $ mirror load diode
-xmfmr FGATE FDV VSS VSS sg13_hv_nmos w=1u l=4u ng=1       $ mirror load output
-xmfn FDRN FGATE FS VSS sg13_hv_nmos w=2u l=0.5u ng=1      $ small gate: FGATE must slew 0.45 V in about 20 ns
+xmfv FDV V1 FTAIL VDD sg13_hv_pmos w=8u l=1u ng=2         $ bulk at VDD on purpose: body effect gives FGATE headroom
+xmfs FGATE FS FTAIL VDD sg13_hv_pmos w=8u l=1u ng=2       $ matched to the V1 side
+xmfld FDV FDV VSS VSS sg13_hv_nmos w=1u l=12u ng=1        $ mirror load diode, L 12u: low gm against the pair
+xmfmr FGATE FDV VSS VSS sg13_hv_nmos w=1u l=12u ng=1      $ mirror load output
+xmfn FDRN FGATE FS VSS sg13_hv_nmos w=4u l=0.5u ng=1      $ small gate: FGATE must slew 0.45 V in about 20 ns
 xcfg FGATE VSS cap_cmim w=3.5u l=3.5u                      $ 19 fF: follower loop phase margin, still slews 0.45 V in 15 ns
-xrdg FS VSS VSS rppd w=0.5u l=38.5u b=9                   $ Rdeg = one R1 unit, 200 kOhm: its noise falls against the signal current
+xrdga FS VSS VSS rppd w=0.5u l=38.5u b=9                  $ Rdeg = two R1 units in parallel, 100 kOhm: its noise falls against the signal current
+xrdgb FS VSS VSS rppd w=0.5u l=38.5u b=9
 
-* output mirror, 7:4, into C2 || R2
-xmfd FDRN FDRN VDD VDD sg13_hv_pmos w=4u l=4u ng=4        $ diode, 0.4 uA at rest, 2.9 uA at full scale; L 4u lowers gm
+* output mirror, 7:8, into C2 || R2
+xmfd FDRN FDRN VDD VDD sg13_hv_pmos w=8u l=4u ng=8        $ diode, 0.8 uA at rest, 5.8 uA at full scale; L 4u lowers gm
 xmfo SHAPE FDRN VDD VDD sg13_hv_pmos w=7u l=4u ng=7       $ 7 units: 5 uA peak
 xmsk SHAPE NSK VSS VSS sg13_hv_nmos w=7u l=24u ng=7      $ 7 units: cancels the 0.7 uA rest current of the output mirror, L 24u for low gm
 xr2 SHAPE VBASE VSS rppd w=0.5u l=52.5u b=44              $ about 1.23 MOhm: sets the gain with Rdeg and the mirror
