@@ -4,7 +4,7 @@
 
 * bias references
 xmprf IREFP IREFP VDD VDD sg13_hv_pmos w=1u l=20u ng=1    $ L 20u: strong inversion, so the 0.4 uA X bias adds little noise
-xmnrf IREFN IREFN VSS VSS sg13_hv_nmos w=1u l=24u ng=1    $ L 24u: matches the SHAPE sink
+xmnrf IREFN IREFN VSS VSS sg13_hv_nmos w=1u l=48u ng=1    $ L 48u: matches the SHAPE sink
 
 * reference filters
 * The X bias and the SHAPE sink mirror the references several times over, so the noise of the
@@ -45,7 +45,7 @@ xc1 V1 VSS cap_cmim w=20.5u l=20.5u                       $ 0.64 pF: tau 130 ns 
 xr1 V1 VSS VSS rppd w=0.5u l=38.5u b=9                    $ 200 kOhm unit: V1 rests at 0.4 uA x R1 = 80 mV
 
 * follower forcing V1 across Rdeg
-xmftl FTAIL IREFP VDD VDD sg13_hv_pmos w=6u l=20u ng=6    $ 6 units: 0.6 uA tail for slew on FGATE
+xmftl FTAIL IREFP VDD VDD sg13_hv_pmos w=10u l=20u ng=10  $ 10 units: 1 uA tail, the pair's white noise sets much of the back-end ENC
 xmfv FDV V1 FTAIL VDD sg13_hv_pmos w=8u l=1u ng=2         $ bulk at VDD on purpose: body effect gives FGATE headroom
 xmfs FGATE FS FTAIL VDD sg13_hv_pmos w=8u l=1u ng=2       $ matched to the V1 side
 xmfld FDV FDV VSS VSS sg13_hv_nmos w=1u l=12u ng=1        $ mirror load diode, L 12u: low gm against the pair
@@ -58,7 +58,7 @@ xrdgb FS VSS VSS rppd w=0.5u l=38.5u b=9
 * output mirror, 7:8, into C2 || R2
 xmfd FDRN FDRN VDD VDD sg13_hv_pmos w=8u l=4u ng=8        $ diode, 0.8 uA at rest, 5.8 uA at full scale; L 4u lowers gm
 xmfo SHAPE FDRN VDD VDD sg13_hv_pmos w=7u l=4u ng=7       $ 7 units: 5 uA peak
-xmsk SHAPE NSK VSS VSS sg13_hv_nmos w=7u l=24u ng=7      $ 7 units: cancels the 0.7 uA rest current of the output mirror, L 24u for low gm
+xmsk SHAPE NSK VSS VSS sg13_hv_nmos w=7u l=48u ng=7      $ 7 units: cancels the 0.7 uA rest current of the output mirror, L 48u for low gm
 xr2 SHAPE VBASE VSS rppd w=0.5u l=52.5u b=44              $ about 1.23 MOhm: sets the gain with Rdeg and the mirror
 xc2 SHAPE VBASE cap_cmim w=5u l=5u                        $ 38 fF: with the SHAPE parasitics and loads, tau 130 ns with R2
 
