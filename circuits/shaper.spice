@@ -41,7 +41,7 @@ xcg GBUF VSS cap_cmim w=26u l=26u                         $ about 1 pF dominant 
 * CR stage
 * The rppd resistors of this block add up to about 1.8 MOhm, some 7000 squares at 0.5 um, which
 * is roughly 0.005 mm2 once drawn with spacing. The cap_cmim total is about 800 um2.
-xc1 V1 VSS cap_cmim w=20.5u l=20.5u                       $ 0.64 pF: tau 130 ns with R1, V1 steps 0.5 V at 160 fC
+xc1 V1 VSS cap_cmim w=19.9u l=19.9u                       $ 0.64 pF: tau 130 ns with R1, V1 steps 0.5 V at 160 fC
 xr1 V1 VSS VSS rppd w=0.5u l=38.5u b=9                    $ 200 kOhm unit: V1 rests at 0.4 uA x R1 = 80 mV
 
 * follower forcing V1 across Rdeg
@@ -59,8 +59,8 @@ xrdgb FS VSS VSS rppd w=0.5u l=38.5u b=9
 xmfd FDRN FDRN VDD VDD sg13_hv_pmos w=8u l=4u ng=8        $ diode, 0.8 uA at rest, 5.8 uA at full scale; L 4u lowers gm
 xmfo SHAPE FDRN VDD VDD sg13_hv_pmos w=7u l=4u ng=7       $ 7 units: 5 uA peak
 xmsk SHAPE NSK VSS VSS sg13_hv_nmos w=7u l=48u ng=7      $ 7 units: cancels the 0.7 uA rest current of the output mirror, L 48u for low gm
-xr2 SHAPE VBASE VSS rppd w=0.5u l=52.5u b=44              $ about 1.23 MOhm: sets the gain with Rdeg and the mirror
-xc2 SHAPE VBASE cap_cmim w=5u l=5u                        $ 38 fF: with the SHAPE parasitics and loads, tau 130 ns with R2
+xr2 SHAPE VBASE VSS rppd w=0.5u l=46u b=44                $ about 1.23 MOhm: sets the gain with Rdeg and the mirror
+xc2 SHAPE VBASE cap_cmim w=5.5u l=5.5u                        $ 25 fF: with the SHAPE parasitics and loads, tau 130 ns with R2
 
 * wire load estimates
 cwx X VSS 5f
