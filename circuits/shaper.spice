@@ -12,11 +12,11 @@ xmnrf IREFN IREFN VSS VSS sg13_hv_nmos w=1u l=48u ng=1    $ L 48u: matches the S
 * through long MOS resistors into cap_cmim, well below the shaping band.
 xmfpa IREFP VSS PFA VDD sg13_hv_pmos w=0.5u l=100u ng=1   $ about 2 MOhm each, strongly on
 xmfpb PFA VSS PBX VDD sg13_hv_pmos w=0.5u l=100u ng=1
-xcpbx VDD PBX cap_cmim w=26u l=26u                        $ about 1 pF
+xcpbx VDD PBX cap_cmim w=36u l=36u                        $ about 1 pF
 xmfna IREFN VDD NFA VSS sg13_hv_nmos w=0.5u l=100u ng=1   $ about 1 MOhm each, strongly on
 xmfnb NFA VDD NFB VSS sg13_hv_nmos w=0.5u l=100u ng=1
 xmfnc NFB VDD NSK VSS sg13_hv_nmos w=0.5u l=100u ng=1
-xcnsk NSK VSS cap_cmim w=26u l=26u                        $ about 1 pF, plus the sink gate
+xcnsk NSK VSS cap_cmim w=36u l=36u                        $ about 1 pF, plus the sink gate
 
 * current buffer holding X at VREF
 xmpbx X PBX VDD VDD sg13_hv_pmos w=4u l=20u ng=4        $ 4 units: 0.4 uA sets the buffer gm at rest
