@@ -36,7 +36,7 @@ xmrx GBUF X RTAIL VDD sg13_hv_pmos w=8u l=4u ng=2         $ 32 um2: offset, X se
 xmrr RDR VREF RTAIL VDD sg13_hv_pmos w=8u l=4u ng=2       $ matched to the X side
 xmrld RDR RDR VSS VSS sg13_hv_nmos w=2u l=8u ng=1         $ mirror load diode, 16 um2 for 1/f
 xmrmr GBUF RDR VSS VSS sg13_hv_nmos w=2u l=8u ng=1        $ mirror load output, drives GBUF
-xcg GBUF VSS cap_cmim w=26u l=26u                         $ about 1 pF dominant pole: the regulator noise reaching X falls with its bandwidth
+xcg GBUF VSS cap_cmim w=36u l=36u                         $ about 2 pF dominant pole: the regulator noise reaching X falls with its bandwidth
 
 * CR stage
 * The rppd resistors of this block add up to about 1.8 MOhm, some 7000 squares at 0.5 um, which
