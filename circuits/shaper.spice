@@ -45,7 +45,7 @@ xc1 V1 VSS cap_cmim w=19.9u l=19.9u                       $ 0.64 pF: tau 130 ns 
 xr1 V1 VSS VSS rppd w=0.5u l=38.5u b=9                    $ 200 kOhm unit: V1 rests at 0.4 uA x R1 = 80 mV
 
 * follower forcing V1 across Rdeg
-xmftl FTAIL IREFP VDD VDD sg13_hv_pmos w=10u l=20u ng=10  $ 10 units: 1 uA tail, the pair's white noise sets much of the back-end ENC
+xmftl FTAIL IREFP VDD VDD sg13_hv_pmos w=8u l=20u ng=8    $ 8 units: 0.8 uA tail, the pair's white noise sets much of the back-end ENC
 xmfv FDV V1 FTAIL VDD sg13_hv_pmos w=8u l=1u ng=2         $ bulk at VDD on purpose: body effect gives FGATE headroom
 xmfs FGATE FS FTAIL VDD sg13_hv_pmos w=8u l=1u ng=2       $ matched to the V1 side
 xmfld FDV FDV VSS VSS sg13_hv_nmos w=1u l=12u ng=1        $ mirror load diode, L 12u: low gm against the pair
