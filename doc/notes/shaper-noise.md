@@ -4,7 +4,7 @@ The channel's ENC was 1958 e at typical, and 1761 e of it came after the CSA cor
 
 ## Reference filters
 
-The X bias (4 units off IREFP) and the SHAPE sink (several units off IREFN) used to mirror the reference diodes directly, so the noise of the diodes and of the bias block's SHP_P and SHP_N outputs reached X and SHAPE multiplied. Both gates now sit behind long MOS resistors in strong inversion (two PMOS of about 4.5 MOhm each, three NMOS of about 1 MOhm each) loaded with 2 pF of cap_cmim. The corners are a few kHz, well below the shaping band. Together these filters removed about 1000 e in quadrature.
+The X bias (4 units off IREFP) and the SHAPE sink (several units off IREFN) used to mirror the reference diodes directly, so the noise of the diodes and of the bias block's SHP_P and SHP_N outputs reached X and SHAPE multiplied. Both gates now sit behind long MOS resistors in strong inversion (two PMOS of about 4.5 MOhm each, three NMOS of about 1 MOhm each) loaded with 2 pF of cap_cmim. The corners are a few kHz, well below the shaping band. The reference diodes and the bias block's shaper outputs had added about 1000 e in quadrature, and none of them nor the filter devices now adds more than about 30 e. The discriminator's input pair is also down to under 20 e, so it needed no change.
 
 ## V-to-I and output mirror
 
