@@ -4,6 +4,7 @@
 .param ramp=0
 vsupply vdd_source 0 pwl(0 {vdd*(1-ramp)} 1u {vdd*(1-ramp)} 11u {vdd})
 rsupply vdd_source vdd 1
+csupply vdd 0 1n
 vlogic vddl_source 0 pwl(0 {vdd_logic*(1-ramp)} 1u {vdd_logic*(1-ramp)} 11u {vdd_logic})
 rlogic vddl_source vddl 1
 

@@ -56,13 +56,13 @@ xcfg FGATE VSS cap_cmim w=3.5u l=3.5u                      $ 19 fF: follower loo
 xrdga FS VSS VSS rppd w=0.5u l=38.5u b=9                  $ Rdeg = two R1 units in parallel, 100 kOhm: its noise falls against the signal current
 xrdgb FS VSS VSS rppd w=0.5u l=38.5u b=9
 
-* output mirror, 7:8, into C2 || R2
+* output mirror, 1:1, into C2 || R2
 * A PMOS source off the filtered X bias gate carries 0.6 of the 0.8 uA rest current past the diode,
 * so the mirror and the SHAPE sink idle at a quarter of it and add a quarter of the noise power.
 xmfsrc FDRN PBX VDD VDD sg13_hv_pmos w=6u l=20u ng=6     $ 6 units of the X bias, tracks V1's rest current
 xmfd FDRN FDRN VDD VDD sg13_hv_pmos w=8u l=2u ng=8        $ diode, 0.2 uA at rest, 5 uA at full scale; L 2u keeps the FDRN pole fast
-xmfo SHAPE FDRN VDD VDD sg13_hv_pmos w=7u l=2u ng=7       $ 7 units: 5 uA peak
-xmsk SHAPE NSK VSS VSS sg13_hv_nmos w=1.75u l=48u ng=2    $ 1.75 units: cancels the 0.175 uA rest current of the output mirror, L 48u for low gm
+xmfo SHAPE FDRN VDD VDD sg13_hv_pmos w=8u l=2u ng=8       $ 8 units: 5.7 uA peak; 1:1 makes up the charge that X keeps while it rises
+xmsk SHAPE NSK VSS VSS sg13_hv_nmos w=2u l=48u ng=2       $ 2 units: cancels the 0.2 uA rest current of the output mirror, L 48u for low gm
 xr2 SHAPE VBASE VSS rppd w=0.5u l=46u b=44                $ about 1.1 MOhm: sets the gain with Rdeg and the mirror
 xc2 SHAPE VBASE cap_cmim w=6.1u l=6.1u                    $ 57 fF: with the SHAPE parasitics and loads, tau 130 ns with R2
 
