@@ -28,7 +28,9 @@ meas tran x_min min v(xdut.x) from=16u to=19u
 meas tran in_rest find v(in) at=15.9u
 meas tran shape_rest find v(xdut.shape) at=15.9u
 meas tran shape_top max v(xdut.shape) from=16u to=19u
-let x_in_mv = (x_max - in_rest) * 1000
+let x_in_gap = abs(v(xdut.x) - v(in))
+meas tran x_in_worst max x_in_gap from=16u to=19u
+let x_in_mv = x_in_worst * 1000
 let shape_swing_v = shape_top - shape_rest
 print x_in_mv shape_rest shape_top shape_swing_v
 .endc
