@@ -46,11 +46,32 @@ held peak, INL, ENC) that the benches call.
 
 ## Results
 
-Figures from `signoff sim signoff/orgion.toml BENCH --corner typical` on the transistor schematics (no layout
-is drawn yet), from the run recorded in `doc/results.md`. Every row of the specification, met or not, is in
-that file at all three corners, and every miss is on the pending list.
+The figures below are from `signoff run signoff/orgion.toml` on the transistor schematics (no layout is drawn
+yet), at the typical corner. `doc/results.md` holds every row of that run at all three corners, and every row
+that misses stands on `signoff/pending` with its reason. This is a first cut: the channel works end to end at
+typical, but most binding rows still miss.
 
-RESULTS_TABLE
+| Row (limit) | Typical | Run | Status |
+|---|---|---|---|
+| Held-peak gain (7.6 to 8.4 mV/fC) | 7.89 mV/fC | gain, typical | met |
+| Self-test count error with 100 nA of leakage (0) | 0 of 4 | system, typical | met at typical; missed at fast_hot, no result at slow_cold |
+| INL, 0.8 to 160 fC (2 % FS) | 3.41 % FS | linearity, typical | missed |
+| ENC, 2 pF, no leakage (1000 e) | 1164 e | noise, typical | missed |
+| Gain change with 100 nA of leakage (2 %) | 409 % at 0.8 fC, 6 % at 20 fC, 0.2 % at 160 fC | leakage, typical | missed |
+| 400 kHz train, held peak against a lone event (2 % FS) | 8.4 % FS | rate, typical | missed |
+| 400 kHz train, baseline against a lone event (2 % FS) | 16.4 % FS | rate, typical | missed |
+| Test injection against external charge (3 %) | 0.30 % | testpulse, typical | met at every corner |
+| Gain spread, sigma over mean of 30 mismatch samples (0.0167) | 0.33 | gain, typical with mismatch | missed |
+| Quiescent power (50 uW) | 46.3 uW | quiescent, typical | met |
+| CSA phase margin at rest / boosted (45 deg) | 84.3 / 86.2 deg | stability, typical | met at every corner |
+| Shaper loops, worst phase margin (45 deg) | 60.7 deg | stability, typical | met at every corner |
+| Peak hold in tracking, phase margin (45 deg) | 39.6 deg | stability, typical | missed |
+| Power-up to a settled channel (100 us) | no result | powerup, typical | ngspice stops during the ramp |
+| Sequencer reset test, unknown outputs (0) | 0 | logic | met |
+| Sequencer through the stock flow: violations, setup and hold slack | 0, 58.7 ns, 0.117 ns | flow | met |
+
+The Verilog-A model and its agreement row, the logic bench around the model, and the drawn core are not built
+yet; they are on the pending list with every row that misses.
 
 ## Tools
 
