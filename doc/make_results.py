@@ -40,7 +40,27 @@ def main(spec=Path("build/signoff/orgion/spec"), out=Path("doc/results.md")):
                      for corner in CORNERS]
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['name']}{stretch} | {limit} {row.get('unit', '')} | " + " | ".join(shown) + f" | {cells[7]} |")
+    partial = [f"{name}: " + ", ".join(f"{where} {value:.4g}" for where, value in found)
+               for name, found in partial_values(spec).items()]
+    if partial:
+        lines += ["", "Rows left empty because a corner gave no value still have figures from the corners that ran:", ""]
+        lines += [f"- {line}" for line in partial]
     out.write_text("\n".join(lines) + "\n")
+
+
+def partial_values(spec):
+    """{row: [(corner, value)]} read from the run logs of the channel_count and powerup rows, whose tables stay
+    empty while one corner fails."""
+    found = {}
+    for row, bench, name, log in (("channel_count", "system", "count_error", "run.log"),
+                                  ("powerup", "powerup", "settle_us", "post.log")):
+        for corner in CORNERS:
+            path = spec / bench / corner / log
+            if path.is_file():
+                for line in path.read_text().splitlines():
+                    if line.startswith(f"{name} = "):
+                        found.setdefault(row, []).append((corner, float(line.split("=")[1])))
+    return found
 
 
 if __name__ == "__main__":

@@ -31,6 +31,11 @@ left empty was not run for that row, or its run gave no value (see the status).
 | inl_slow_hot (stretch) | at most 1 % FS |  | 1.487 |  | missed on the schematic (stretch) |
 | peak_reset_recovery | at most 8 mV | 2.069 | 1.982 | 7.191 | met on the schematic |
 | scaler_retrigger | at most 2 % | 0.04135 | 0.458 | 1.103 | met on the schematic |
-| scaler_quiet_at_rest | at most 0.1 uA |  (every sample of 10 samples) |  |  | not measured |
-| x_excursion | at most 20 mV | 107.5 | -117.3 | 154.7 | missed on the schematic |
+| scaler_quiet_at_rest | at most 0.1 uA | 8.2254e-08 (every sample of 10 samples) |  |  | met on the schematic |
+| x_excursion | at most 20 mV | 149.9 | 249.8 | 194.4 | missed on the schematic |
 | boost_residual | at most 0.3 fC | 0.7684 | 1.413 | 4.31 | missed on the schematic |
+
+Rows left empty because a corner gave no value still have figures from the corners that ran:
+
+- channel_count: typical 0, fast_hot 4
+- powerup: fast_hot 118.9
