@@ -3,8 +3,8 @@ Design review
 
 Two readings of the plan, with only the requirements and the plan to go on, found the cases below. Each was
 worked by hand, so its numbers are estimates. The table keeps, for each case, what it broke, how serious it
-was, what was changed, and the row or bench figure that now watches it. Figures of the last run are in
-``doc/results.md``; a bench named here without a row is run by hand and does not gate CI.
+was, what was changed, and the row or bench figure that now watches it. Figures of the last run are on the
+Results page; a bench named here without a row is run by hand and does not gate CI.
 
 First review
 ------------
