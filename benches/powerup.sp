@@ -3,6 +3,8 @@ Orgion supply ramp to a settled quiescent channel
 .include "fixture.spice"
 .param ileak=0
 .param ramp=1
+* The ramp crosses the bias scaler's switching points, where ngspice needs a tighter reltol to converge
+.option reltol=1e-5
 
 vth vth 0 2.5
 vstep vstep 0 0
