@@ -66,7 +66,7 @@ typical, but most binding rows still miss.
 | CSA phase margin at rest / boosted (45 deg) | 84.3 / 86.2 deg | stability, typical | met at every corner |
 | Shaper loops, worst phase margin (45 deg) | 60.7 deg | stability, typical | met at every corner |
 | Peak hold in tracking, phase margin (45 deg) | 39.6 deg | stability, typical | missed |
-| Power-up to a settled channel (100 us) | no result | powerup, typical | ngspice stops during the ramp at typical and slow_cold; 118.9 us at fast_hot |
+| Power-up to a settled channel (100 us) | 130.8 us | powerup, typical | missed; 118.9 us at fast_hot, and at slow_cold the channel never settles |
 | Sequencer reset test, unknown outputs (0) | 0 | logic | met |
 | Sequencer through the stock flow: violations, setup and hold slack | 0, 58.7 ns, 0.117 ns | flow | met |
 
