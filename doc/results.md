@@ -38,4 +38,4 @@ left empty was not run for that row, or its run gave no value (see the status).
 Rows left empty because a corner gave no value still have figures from the corners that ran:
 
 - channel_count: typical 0, fast_hot 4
-- powerup: fast_hot 118.9
+- powerup: typical 130.8, fast_hot 118.8
