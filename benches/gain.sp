@@ -18,8 +18,13 @@ idet1 det 0 pulse(0 4u 6u 1n 1n 4n 1)
 idet2 det 0 pulse(0 20u 11u 1n 1n 4n 1)
 
 .control
-save v(peak) v(reset) i(vsense)
+* Should the DC operating point fail, a 200 us transient one still settles the reference gate, the X
+* regulator and the bias filters (ngspice takes 10 us by default).
+optran 1 1 1 100n 200u 0
+save v(peak) v(reset) i(vsense) v(xdut.shape) @n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids]
 tran 2n 14u
-write gain.raw v(peak) v(reset) i(vsense)
+let boost = abs(@n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids])
+settype notype boost
+write gain.raw v(peak) v(reset) i(vsense) v(xdut.shape) boost
 .endc
 .end

@@ -25,8 +25,13 @@ idet09 det 0 pulse(0 24u   46u 1n 1n 4n 1)
 idet10 det 0 pulse(0 32u   51u 1n 1n 4n 1)
 
 .control
-save v(peak) v(reset) i(vsense)
+* Should the DC operating point fail, a 200 us transient one still settles the reference gate, the X
+* regulator and the bias filters (ngspice takes 10 us by default).
+optran 1 1 1 100n 200u 0
+save v(peak) v(reset) i(vsense) v(xdut.shape) @n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids]
 tran 2n 54u
-write linearity.raw v(peak) v(reset) i(vsense)
+let boost = abs(@n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids])
+settype notype boost
+write linearity.raw v(peak) v(reset) i(vsense) v(xdut.shape) boost
 .endc
 .end

@@ -16,8 +16,12 @@ rreset reset_source reset 100
 idet det 0 dc 0 ac 1 pulse(0 0.8u 6u 1n 1n 4n 1)
 
 * .noise runs at the resting bias, with every device's spectrum kept. The core's share is rescaled by the
-* boosted transfer, because every measured event is boosted; the peak comes from the same channel.
+* boosted transfer. The pulse that sets the peak per electron is run with the boost held by HOLD from the
+* operating point on, so the record carries no boost onset.
 .control
+* Should the DC operating point fail, a 200 us transient one still settles the reference gate, the X
+* regulator and the bias filters (ngspice takes 10 us by default).
+optran 1 1 1 100n 200u 0
 op
 let supply = v(vdd)
 set supply_volts = "$&supply"
@@ -27,7 +31,6 @@ write noise_spectrum.raw all
 alter vhold_source dc=$supply_volts
 ac dec 20 1k 200meg
 write noise_boost_ac.raw v(xdut.shape)
-alter vhold_source dc=0
 save v(xdut.shape) i(vsense)
 tran 1n 9u
 write noise_pulse.raw v(xdut.shape) i(vsense)

@@ -9,9 +9,14 @@ vhold hold 0 0
 vinject inject 0 0
 vreset reset 0 0
 
-.tran 10n 20u
-.meas tran supply_avg avg i(vsupply) from=10u to=20u
-.meas tran logic_avg avg i(vlogic) from=10u to=20u
-.meas tran supply_ua param='-supply_avg*1e6'
-.meas tran power_uw param='(-supply_avg*vdd - logic_avg*vdd_logic + 0.5e-6*vdd)*1e6'
+.control
+* Should the DC operating point fail, a 200 us transient one still settles the reference gate, the X
+* regulator and the bias filters (ngspice takes 10 us by default).
+optran 1 1 1 100n 200u 0
+save i(vsupply) i(vlogic) v(vdd) v(vddl) v(xdut.shape) @n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids]
+tran 10n 20u
+let boost = abs(@n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids])
+settype notype boost
+write quiescent.raw i(vsupply) i(vlogic) v(vdd) v(vddl) v(xdut.shape) boost
+.endc
 .end

@@ -23,11 +23,13 @@ idet_lone det 0 pulse(0 32u 6u 1n 1n 4n 1)
 idet_train det 0 pulse(0 32u 10u 1n 1n 4n 2.5u 12)
 
 .control
-save v(peak) v(reset) i(vsense) i(vsupply)
+* Should the DC operating point fail, a 200 us transient one still settles the reference gate, the X
+* regulator and the bias filters (ngspice takes 10 us by default).
+optran 1 1 1 100n 200u 0
+save v(peak) v(reset) i(vsense) v(xdut.shape) @n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids] i(vsupply)
 tran 2n 39u
-write rate.raw v(peak) v(reset) i(vsense)
-meas tran supply_avg avg i(vsupply) from=10u to=37.5u
-let supply_ua = -supply_avg * 1e6
-print supply_ua
+let boost = abs(@n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids])
+settype notype boost
+write rate.raw v(peak) v(reset) i(vsense) v(xdut.shape) boost i(vsupply)
 .endc
 .end

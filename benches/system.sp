@@ -44,8 +44,14 @@ rreset_drive reset_drive reset 1k
 rinject_drive inject_drive inject 1k
 
 .control
-save v(vddl) v(xdut.inject_hv) v(vdd) v(hit) v(done) v(pass) v(count3) v(count2) v(count1) v(count0) v(xdut.shape) v(peak) v(vth)
+* Should the DC operating point fail, a 200 us transient one still settles the reference gate, the X
+* regulator and the bias filters (ngspice takes 10 us by default).
+optran 1 1 1 100n 200u 0
+save v(vddl) v(xdut.inject_hv) v(vdd) v(hit) v(done) v(pass) v(count3) v(count2) v(count1) v(count0) v(xdut.shape) v(peak) v(vth) @n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids]
 tran 5n 100u 0 10n
+let boost = abs(@n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids])
+settype notype boost
+write system.raw v(vdd) v(xdut.inject_hv) v(xdut.shape) boost v(peak) v(vth)
 
 let n = length(time) - 1
 let threshold = v(vth)[n]

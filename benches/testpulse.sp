@@ -25,8 +25,13 @@ vramp ramp 0 pwl(0 0 14u 1.4)
 xctest_replica ramp 0 cap_cmim w={ctest_w} l={ctest_l}
 
 .control
-save v(peak) v(reset) i(vsense) v(inject) v(vstep) v(ramp) i(vramp)
+* Should the DC operating point fail, a 200 us transient one still settles the reference gate, the X
+* regulator and the bias filters (ngspice takes 10 us by default).
+optran 1 1 1 100n 200u 0
+save v(peak) v(reset) i(vsense) v(xdut.shape) @n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids] v(inject) v(vstep) v(ramp) i(vramp)
 tran 2n 14u
-write testpulse.raw v(peak) v(reset) i(vsense) v(inject) v(vstep) v(ramp) i(vramp)
+let boost = abs(@n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids])
+settype notype boost
+write testpulse.raw v(peak) v(reset) i(vsense) v(xdut.shape) boost v(inject) v(vstep) v(ramp) i(vramp)
 .endc
 .end
