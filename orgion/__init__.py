@@ -7,13 +7,17 @@ from .measure import (
     edges,
     enc_electrons,
     event_heights,
+    gain_line,
     inl_percent,
+    onset,
     pulse_peak,
+    settled_start,
     value_at,
     worst_deviation,
 )
 
 __all__ = [
     "ELECTRONS_PER_FC", "MeasurementError", "Plot", "RawFileError", "edges", "enc_electrons", "event_heights",
-    "inl_percent", "pulse_peak", "read_raw", "value_at", "worst_deviation", "write_raw",
+    "gain_line", "inl_percent", "onset", "pulse_peak", "read_raw", "settled_start", "value_at", "worst_deviation",
+    "write_raw",
 ]

@@ -10,7 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import ELECTRONS_PER_FC, MeasurementError, enc_electrons, event_heights, inl_percent, pulse_peak, worst_deviation
+from .measure import (
+    ELECTRONS_PER_FC, REST_GAP, REST_WINDOW, MeasurementError, enc_electrons, event_heights, gain_line, inl_percent,
+    onset, pulse_peak, settled_start, worst_deviation,
+)
 from .raw import RawFileError, read_raw
 
 
@@ -21,57 +24,112 @@ def _plot(folder, file, kind="tran"):
     return plots[0]
 
 
-def _events(plot, peak="v(peak)", reset="v(reset)", current="i(vsense)", marker=None):
-    time, level = plot["time"], plot[reset]
-    signal = plot[current] if marker is None else marker
-    return event_heights(time, plot[peak], level, signal, 0.5 * (level.max() + level.min()))
+def _events(plot, marker=None, **options):
+    time, level = plot["time"], plot["v(reset)"]
+    signal = plot["i(vsense)"] if marker is None else marker
+    return event_heights(time, plot["v(peak)"], level, signal, 0.5 * (level.max() + level.min()), **options)
+
+
+def _settled(plot, events, suffix=""):
+    first = min(event["time_s"] for event in events)
+    boost, drift = settled_start(plot["time"], plot["boost"], plot["v(xdut.shape)"], first)
+    _say(f"rest_boost_ua{suffix}", boost * 1e6)
+    _say(f"shape_drift_mv_us{suffix}", drift)
 
 
 def _say(name, value):
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
 
 
+def _labels(events):
+    """Figure-name labels of each event's charge, such as 0p8 for 0.8 fC."""
+    labels = [np.format_float_positional(event["charge_fc"], precision=3, fractional=False, trim="-").replace(".", "p")
+              for event in events]
+    if len(set(labels)) != len(labels):
+        raise MeasurementError(f"two events share a charge label ({', '.join(labels)})")
+    return labels
+
+
+def _line(events):
+    return gain_line([event["charge_fc"] for event in events], [event["height_v"] for event in events])
+
+
 def gain(folder):
-    events = _events(_plot(folder, "gain.raw"))
-    for event in events:
-        _say(f"gain_at_{round(event['charge_fc'])}fc_mv_fc", event["height_v"] / event["charge_fc"] * 1e3)
-    _say("gain_mv_fc", np.mean([event["height_v"] / event["charge_fc"] for event in events]) * 1e3)
+    """Held-peak gain as the least-squares slope of height against charge, in mV/fC. The pedestal is the
+    intercept over the slope, in fC: the line reads height = gain * (charge + pedestal), so a positive
+    pedestal means every event holds more than the slope alone gives."""
+    plot = _plot(folder, "gain.raw")
+    events = _events(plot)
+    _settled(plot, events)
+    slope, pedestal = _line(events)
+    for label, event in zip(_labels(events), events):
+        _say(f"height_at_{label}fc_mv", event["height_v"] * 1e3)
+    _say("gain_mv_fc", slope * 1e3)
+    _say("pedestal_fc", pedestal)
 
 
 def linearity(folder):
-    events = _events(_plot(folder, "linearity.raw"))
+    plot = _plot(folder, "linearity.raw")
+    events = _events(plot)
+    _settled(plot, events)
     charges = [event["charge_fc"] for event in events]
     heights = [event["height_v"] for event in events]
     for charge, height in zip(charges, heights):
         print(f"point {charge:.4g} fC -> {height * 1e3:.5g} mV")
+    slope, pedestal = _line(events)
+    _say("gain_mv_fc", slope * 1e3)
+    _say("pedestal_fc", pedestal)
     _say("inl_pct", inl_percent(charges, heights))
     _say("full_scale_v", heights[int(np.argmax(charges))])
-    _say("gain_small_mv_fc", heights[int(np.argmin(charges))] / min(charges) * 1e3)
 
 
 def leakage(folder):
-    """Each charge's height above the held baseline, with and without leakage; the worst change."""
-    clean, leaky = _events(_plot(folder, "leakage_0.raw")), _events(_plot(folder, "leakage_100n.raw"))
+    """The same charges without leakage and with 100 nA. gain_change_pct is the change of the fitted slope
+    over every charge. height_shift_pct is the worst shift of a held height, in % of the clean height at the
+    largest charge, and each charge's shift is printed beside it, all absolute."""
+    runs = {}
+    for suffix in ("0", "100n"):
+        plot = _plot(folder, f"leakage_{suffix}.raw")
+        runs[suffix] = _events(plot)
+        _settled(plot, runs[suffix], f"_{suffix}")
+    clean, leaky = runs["0"], runs["100n"]
     if len(clean) != len(leaky):
         raise MeasurementError(f"{len(clean)} events without leakage, {len(leaky)} with")
-    changes = []
     for before, after in zip(clean, leaky):
         if abs(before["charge_fc"] / after["charge_fc"] - 1) > 0.01:
             raise MeasurementError("the two runs did not fire the same charges")
-        changes.append((after["height_v"] / after["charge_fc"]) / (before["height_v"] / before["charge_fc"]) - 1)
-        _say(f"change_at_{round(before['charge_fc'])}fc_pct", changes[-1] * 100)
-    worst, index = worst_deviation(changes, 0.0)
-    _say("gain_change_pct", worst * 100)
-    _say("baseline_shift_mv", (leaky[0]["baseline_v"] - clean[0]["baseline_v"]) * 1e3)
+
+    full_scale = max(clean, key=lambda event: event["charge_fc"])["height_v"]
+    if full_scale <= 0:
+        raise MeasurementError("the clean height at the largest charge is not positive")
+    shifts = [after["height_v"] - before["height_v"] for before, after in zip(clean, leaky)]
+    for label, before, after, shift in zip(_labels(clean), clean, leaky, shifts):
+        print(f"point {before['charge_fc']:.4g} fC -> {before['height_v'] * 1e3:.5g} mV clean, "
+              f"{after['height_v'] * 1e3:.5g} mV with leakage")
+        _say(f"height_shift_at_{label}fc_pct", abs(shift) / full_scale * 100)
+    worst, _ = worst_deviation(shifts, 0.0)
+    _say("height_shift_pct", worst / full_scale * 100)
+
+    (clean_slope, _), (leaky_slope, _) = _line(clean), _line(leaky)
+    _say("gain_change_pct", abs(leaky_slope / clean_slope - 1) * 100)
+    _say("baseline_shift_mv", (leaky[0]["rest_v"] - clean[0]["rest_v"]) * 1e3)
 
 
 def rate(folder):
-    """The first event stands alone; the rest sit late in a periodic train."""
-    events = _events(_plot(folder, "rate.raw"))
+    """The first event stands alone and the rest sit late in a periodic train. How far PEAK is from the lone
+    event's baseline before each train event is this bench's own figure (baseline_shift_pct), so the heights
+    are read with check_return=False instead of failing at 1 mV. The lone event still gets the settle check."""
+    plot = _plot(folder, "rate.raw")
+    events = _events(plot, check_return=False)
+    _settled(plot, events)
     if len(events) < 3:
         raise MeasurementError("the rate record needs a lone event and at least two events in the train")
     lone, train = events[0], events[1:]
     full_scale = lone["height_v"]
+    if full_scale <= 0:
+        raise MeasurementError("the lone event holds no positive height")
     peak, _ = worst_deviation([event["held_v"] for event in train], lone["held_v"])
     base, _ = worst_deviation([event["baseline_v"] for event in train], lone["baseline_v"])
     _say("lone_height_v", full_scale)
@@ -80,17 +138,26 @@ def rate(folder):
 
 
 def testpulse(folder):
-    """External events and test injections in one record. The test charge is VSTEP times the corner's Ctest,
-    which the deck measures on a replica capacitor driven by a known ramp."""
+    """External events, then test injections, in one record, all against the rest baseline before the first
+    external event. The test charge is VSTEP times the corner's Ctest, which the deck measures on a replica
+    capacitor driven by a known ramp."""
     plot = _plot(folder, "testpulse.raw")
     time = plot["time"]
     external = _events(plot)
+    _settled(plot, external)
     inject = plot["v(inject)"]
+    if np.ptp(inject) <= 0:
+        raise MeasurementError("INJECT never moves")
     high = (inject > 0.5 * (inject.max() + inject.min())).astype(float)  # marks each injection from its rising edge
-    injected = _events(plot, current=None, marker=high)
+    injected = _events(plot, marker=high, rest=external[0]["rest_v"])
+    if min(event["time_s"] for event in injected) < external[0]["time_s"]:
+        raise MeasurementError("an injection comes before the first external event, which sets the rest baseline")
+
     slope = np.polyfit(time, plot["v(ramp)"], 1)[0]
     capacitance = abs(np.mean(plot["i(vramp)"][len(time) // 4:]) / slope)
     charge = capacitance * float(np.max(plot["v(vstep)"])) * 1e15
+    if not (np.isfinite(charge) and charge > 0):
+        raise MeasurementError(f"the test charge is {charge:g} fC")
     external_gain = np.mean([event["height_v"] / event["charge_fc"] for event in external])
     test_gain = np.mean([event["height_v"] / charge for event in injected])
     _say("ctest_ff", capacitance * 1e15)
@@ -105,7 +172,9 @@ def noise(folder, front=".xdut.xcore."):
     Every measured event is boosted, so the CSA core's own noise reaches SHAPE through the boosted transfer:
     its resting output density is scaled by |H_boost / H_rest|. Noise that enters after the core (shaper, peak
     hold, discriminator, bias) does not care how the core is biased and is taken as it is. The sum is divided
-    by the peak of the boosted channel's response to one electron."""
+    by the peak of the response to one electron, from a pulse recorded with the boost held on for the whole
+    record, so that it carries no boost onset. SHAPE must still rest before that pulse, but the boost is on by
+    design, so only the drift is checked (boost_held=True)."""
     spectrum = _plot(folder, "noise_spectrum.raw", "noise")
     boosted = _plot(folder, "noise_boost_ac.raw", "ac")
     pulse = _plot(folder, "noise_pulse.raw")
@@ -119,17 +188,27 @@ def noise(folder, front=".xdut.xcore."):
     if np.any(np.abs(share - 1) > 0.05):
         raise MeasurementError(f"the device contributions do not add up to the total (from {share.min():.3g} to {share.max():.3g})")
     rest = total / spectrum["inoise_spectrum"]
+    if not (np.all(np.isfinite(rest)) and np.all(rest > 0)):
+        raise MeasurementError("the resting transfer from the noise run is not finite and positive")
+    if boosted["frequency"][0] > frequency[0] or boosted["frequency"][-1] < frequency[-1]:
+        raise MeasurementError("the boosted .ac run does not span the noise run's frequencies")
     ratio = np.interp(frequency, boosted["frequency"], np.abs(boosted["v(xdut.shape)"])) / rest
+
     time, shape, current = pulse["time"], pulse["v(xdut.shape)"], pulse["i(vsense)"]
-    onset = time[np.argmax(np.abs(current) > 0.1 * np.abs(current).max())]
-    height, _ = pulse_peak(time, shape, onset - 10e-9)
-    per_electron = height / (abs(np.trapezoid(current, time)) * 1e15 * ELECTRONS_PER_FC)
+    start = onset(time, current)
+    _, drift = settled_start(time, None, shape, start, boost_held=True)
+    height, _ = pulse_peak(time, shape, start - REST_GAP, baseline_from=start - REST_GAP - REST_WINDOW)
+    charge = abs(np.trapezoid(current, time)) * 1e15
+    if not (height > 0 and charge > 0):
+        raise MeasurementError(f"the noise pulse holds {height * 1e3:.3g} mV for {charge:.3g} fC")
+    per_electron = height / (charge * ELECTRONS_PER_FC)
     weighted = {name: square * (ratio ** 2 if front in name else 1) for name, square in squares.items()}
     electrons = {name: enc_electrons(frequency, np.sqrt(value), per_electron) for name, value in weighted.items()}
     for name in sorted(electrons, key=electrons.get, reverse=True)[:8]:
         print(f"contribution {name.removeprefix('onoise_')}: {electrons[name]:.0f} e")
     front_part = np.sqrt(sum(value for name, value in weighted.items() if front in name))
     back_part = np.sqrt(sum(value for name, value in weighted.items() if front not in name))
+    _say("shape_drift_mv_us", drift)
     _say("shape_peak_uv_e", per_electron * 1e6)
     _say("enc_core_e", enc_electrons(frequency, front_part, per_electron))
     _say("enc_after_core_e", enc_electrons(frequency, back_part, per_electron))
@@ -142,6 +221,8 @@ def powerup(folder, tolerance=5e-3):
     values for good (the record must end settled)."""
     plot = _plot(folder, "powerup.raw")
     time, supply = plot["time"], plot["v(vdd)"]
+    if supply.max() <= 0:
+        raise MeasurementError("the supply never rises")
     start = time[np.argmax(supply > 0.01 * supply.max())]
     latest = start
     for node in ("v(xdut.out)", "v(xdut.shape)", "v(peak)"):

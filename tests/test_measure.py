@@ -4,7 +4,8 @@ import pytest
 import make_cases as cases
 from orgion import post
 from orgion.measure import (
-    ELECTRONS_PER_FC, MeasurementError, edges, enc_electrons, event_heights, inl_percent, pulse_peak, worst_deviation,
+    ELECTRONS_PER_FC, MeasurementError, edges, enc_electrons, event_heights, gain_line, inl_percent, onset, pulse_peak,
+    settled_start, worst_deviation,
 )
 from orgion.raw import RawFileError, read_raw, write_raw
 
@@ -153,12 +154,18 @@ def test_garbled_raw_fails(folder, name):
         read_raw(folder / name)
 
 
-def test_post_reads_events(folder, tmp_path, capsys):
-    (tmp_path / "linearity.raw").write_bytes((folder / "events.raw").read_bytes())
-    assert post.main(["linearity", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+def test_post_reads_events(tmp_path, capsys):
+    charges = [0.8, 20.0, 160.0]
+    record = cases.channel_record([6e-6, 11e-6, 16e-6], charges)
+    cases.write_record(tmp_path / "linearity.raw", record)
+    printed = run_post("linearity", tmp_path, capsys)
     assert float(printed["inl_pct"]) == pytest.approx(0, abs=1e-3)
     assert float(printed["full_scale_v"]) == pytest.approx(1.28, rel=1e-3)
+
+
+def test_post_refuses_a_record_without_boost_or_shape(folder, tmp_path):
+    (tmp_path / "linearity.raw").write_bytes((folder / "events.raw").read_bytes())
+    assert post.main(["linearity", str(tmp_path)]) == 1
 
 
 def test_post_fails_on_garbled_raw(folder, tmp_path):
@@ -192,4 +199,346 @@ def test_post_noise_needs_device_spectra(tmp_path):
     plot = read_raw(tmp_path / "noise_spectrum.raw")[0]
     write_raw(tmp_path / "noise_spectrum.raw", "Noise Spectral Density Curves",
               {"frequency": plot["frequency"], "inoise_spectrum": plot["inoise_spectrum"], "onoise_spectrum": plot["onoise_spectrum"]})
+    assert post.main(["noise", str(tmp_path)]) == 1
+
+
+def run_post(bench, folder, capsys):
+    status = post.main([bench, str(folder)])
+    output = capsys.readouterr()
+    assert status == 0, output.err
+    return dict(line.split(" = ") for line in output.out.splitlines() if " = " in line)
+
+
+def rest_of(record, onset_time=6e-6):
+    return settled_start(record["time"], record["boost"], record["v(xdut.shape)"], onset_time)
+
+
+# settled start
+
+@pytest.mark.parametrize("drift", [0.06e3, -0.06e3])
+def test_settled_start_known_boost_and_drift(drift):
+    record = cases.channel_record([6e-6], [20.0], drift=drift, rest_boost=0.05e-6)
+    boost, slope = rest_of(record)
+    assert boost == pytest.approx(0.05e-6, rel=1e-9)
+    assert slope == pytest.approx(0.06, rel=1e-6)
+
+
+@pytest.mark.parametrize("drift, rest_boost", [(0.15e3, 0.0), (-0.15e3, 0.0), (0.0, 0.15e-6), (0.0, -0.15e-6)])
+def test_settled_start_refuses_a_moving_channel(drift, rest_boost):
+    record = cases.channel_record([6e-6], [20.0], drift=drift, rest_boost=rest_boost)
+    with pytest.raises(MeasurementError):
+        rest_of(record)
+
+
+@pytest.mark.parametrize("before, passes", [(1.03e-6, True), (1.01e-6, False), (25e-9, False), (15e-9, True)])
+def test_settled_start_window_edges(before, passes):
+    record = cases.channel_record([6e-6], [20.0])
+    record["boost"][np.argmin(np.abs(record["time"] - (6e-6 - before)))] = 1e-6
+    if passes:
+        assert rest_of(record)[0] == pytest.approx(0, abs=1e-15)
+    else:
+        with pytest.raises(MeasurementError):
+            rest_of(record)
+
+
+def test_settled_start_ignores_settling_before_the_window():
+    record = cases.channel_record([6e-6], [20.0])
+    early = record["time"] < 4.95e-6
+    record["v(xdut.shape)"][early] += 0.05 * (4.95e-6 - record["time"][early]) / 4.95e-6
+    assert rest_of(record)[1] == pytest.approx(0, abs=1e-9)
+    late = record["time"] > 5.5e-6
+    record["v(xdut.shape)"][late] += 1e3 * (record["time"][late] - 5.5e-6)
+    with pytest.raises(MeasurementError):
+        rest_of(record)
+
+
+@pytest.mark.parametrize("first, passes", [(1.0e-6, False), (1.05e-6, True)])
+def test_settled_start_needs_the_rest_window_in_the_record(first, passes):
+    record = cases.channel_record([first], [20.0], release=0.5e-6)
+    if passes:
+        rest_of(record, first)
+    else:
+        with pytest.raises(MeasurementError):
+            rest_of(record, first)
+
+
+def test_settled_start_boost_held_checks_only_the_drift():
+    record = cases.channel_record([6e-6], [20.0], rest_boost=50e-6, drift=0.05e3)
+    time, shape = record["time"], record["v(xdut.shape)"]
+    assert settled_start(time, None, shape, 6e-6, boost_held=True) == (None, pytest.approx(0.05, rel=1e-6))
+    assert settled_start(time, record["boost"], shape, 6e-6, boost_held=True)[0] == pytest.approx(50e-6)
+    with pytest.raises(MeasurementError):
+        settled_start(time, None, shape, 6e-6)
+    with pytest.raises(MeasurementError):
+        settled_start(time, None, shape + 0.15e3 * time, 6e-6, boost_held=True)
+
+
+def test_settled_start_refuses_sparse_or_broken_records():
+    record = cases.channel_record([6e-6], [20.0])
+    time, shape, boost = record["time"], record["v(xdut.shape)"], record["boost"]
+    sparse = np.array([0.0, 4.9e-6, 5.5e-6, 6.5e-6])
+    with pytest.raises(MeasurementError):
+        settled_start(sparse, np.zeros(4), np.full(4, 0.6), 6e-6)
+    broken = shape.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasurementError):
+        settled_start(time, boost, broken, 6e-6)
+
+
+def test_onset_is_the_first_tenth_and_needs_a_current():
+    time = np.arange(10) * 1.0
+    assert onset(time, [0, 0, 0.05, 0.2, 1, 0.5, 0, 0, 0, 0]) == 3.0
+    assert onset(time, [0, 0, -0.05, -0.2, -1, 0, 0, 0, 0, 0]) == 3.0
+    with pytest.raises(MeasurementError):
+        onset(time, np.zeros(10))
+
+
+# heights against the rest baseline
+
+def record_heights(record, **options):
+    return event_heights(record["time"], record["v(peak)"], record["v(reset)"], record["i(vsense)"], 0.6, **options)
+
+
+def test_heights_are_read_from_the_rest_baseline():
+    offsets = [0.0, 0.6e-3, -0.6e-3]
+    record = cases.channel_record([6e-6, 11e-6, 16e-6], [2.0, 20.0, 160.0], offsets=offsets)
+    found = record_heights(record)
+    expected = cases.GAIN * np.array([2.0, 20.0, 160.0]) + offsets
+    assert [event["height_v"] for event in found] == pytest.approx(expected, abs=1e-7)
+    assert [event["baseline_v"] for event in found] == pytest.approx(cases.BASELINE + np.array(offsets), abs=1e-7)
+    assert [event["rest_v"] for event in found] == pytest.approx([cases.BASELINE] * 3, abs=1e-9)
+    assert [event["time_s"] for event in found] == pytest.approx([6e-6, 11e-6, 16e-6], abs=1e-12)
+
+
+@pytest.mark.parametrize("offsets", [[0, 1.5e-3, 0], [0, -1.5e-3, 0], [0, 0, 1.5e-3], [1.5e-3, 0, 0]])
+def test_heights_refuse_a_peak_not_back_at_rest(offsets):
+    record = cases.channel_record([6e-6, 11e-6, 16e-6], [2.0, 20.0, 160.0], offsets=offsets)
+    with pytest.raises(MeasurementError):
+        record_heights(record)
+    assert len(record_heights(record, tolerance=2e-3)) == 3
+
+
+def test_heights_without_the_return_check_keep_the_rest_baseline():
+    offsets = [0.0, 20e-3, -10e-3]
+    record = cases.channel_record([6e-6, 11e-6, 16e-6], [2.0, 20.0, 160.0], offsets=offsets)
+    found = record_heights(record, check_return=False)
+    assert [event["baseline_v"] - cases.BASELINE for event in found] == pytest.approx(offsets, abs=1e-7)
+    expected = cases.GAIN * np.array([2.0, 20.0, 160.0]) + offsets
+    assert [event["height_v"] for event in found] == pytest.approx(expected, abs=1e-7)
+
+
+def test_heights_against_a_given_rest():
+    record = cases.channel_record([6e-6, 11e-6], [20.0, 160.0], offsets=[0.5e-3, 0.5e-3])
+    found = record_heights(record, rest=cases.BASELINE)
+    assert [event["height_v"] for event in found] == pytest.approx([0.1605, 1.2805], abs=1e-7)
+    with pytest.raises(MeasurementError):
+        record_heights(record, rest=cases.BASELINE - 1e-3)
+
+
+# gain line
+
+@pytest.mark.parametrize("pedestal", [3.0, -3.0])
+def test_gain_line_slope_and_pedestal_sign(pedestal):
+    charges = np.array([20.0, 100.0])
+    slope, found = gain_line(charges, 8e-3 * (charges + pedestal))
+    assert slope == pytest.approx(8e-3, rel=1e-9)
+    assert found == pytest.approx(pedestal, rel=1e-9)
+    assert gain_line(charges[::-1], 8e-3 * (charges[::-1] + pedestal)) == pytest.approx((slope, found), rel=1e-9)
+
+
+def test_gain_line_least_squares_over_many_points():
+    # the bow is orthogonal to a line on evenly spaced charges, so the fit sees only the line
+    charges = np.array([10.0, 60.0, 110.0])
+    slope, pedestal = gain_line(charges, 8e-3 * (charges + 2.0) + np.array([1e-3, -2e-3, 1e-3]))
+    assert slope == pytest.approx(8e-3, rel=1e-9)
+    assert pedestal == pytest.approx(2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("charges, heights", [([20.0], [0.16]), ([20.0, 20.0], [0.16, 0.17]), ([20.0, 100.0], [0.16, np.nan]),
+                                              ([20.0, 100.0], [0.8, 0.16]), ([20.0, 100.0, 160.0], [0.16, 0.8])])
+def test_gain_line_refuses_bad_input(charges, heights):
+    with pytest.raises(MeasurementError):
+        gain_line(charges, heights)
+
+
+# channel posts
+
+@pytest.mark.parametrize("pedestal", [3.0, -3.0])
+def test_post_gain_is_the_slope_with_its_pedestal(tmp_path, capsys, pedestal):
+    record = cases.channel_record([6e-6, 11e-6], [20.0, 100.0], pedestal=pedestal, rest_boost=0.02e-6, drift=-0.03e3)
+    cases.write_record(tmp_path / "gain.raw", record)
+    printed = run_post("gain", tmp_path, capsys)
+    assert float(printed["gain_mv_fc"]) == pytest.approx(8.0, rel=1e-4)
+    assert float(printed["pedestal_fc"]) == pytest.approx(pedestal, abs=1e-3)
+    assert float(printed["height_at_20fc_mv"]) == pytest.approx(8 * (20 + pedestal), rel=1e-4)
+    assert float(printed["height_at_100fc_mv"]) == pytest.approx(8 * (100 + pedestal), rel=1e-4)
+    assert float(printed["rest_boost_ua"]) == pytest.approx(0.02, rel=1e-4)
+    assert float(printed["shape_drift_mv_us"]) == pytest.approx(0.03, rel=1e-4)
+
+
+@pytest.mark.parametrize("change", ["boost", "drift", "early", "no boost", "no shape", "not back"])
+def test_post_gain_fails_on_an_unsettled_or_incomplete_record(tmp_path, change):
+    options = {"boost": {"rest_boost": 0.2e-6}, "drift": {"drift": 0.2e3}, "not back": {"offsets": [0, 2e-3]}}
+    onsets = [0.9e-6, 6e-6] if change == "early" else [6e-6, 11e-6]
+    record = cases.channel_record(onsets, [20.0, 100.0], release=0.5e-6, **options.get(change, {}))
+    record.pop({"no boost": "boost", "no shape": "v(xdut.shape)"}.get(change, "none"), None)
+    cases.write_record(tmp_path / "gain.raw", record)
+    assert post.main(["gain", str(tmp_path)]) == 1
+
+
+def test_post_linearity_prints_the_line_beside_the_inl(tmp_path, capsys):
+    charges = np.array([0.8, 2.0, 8.0, 40.0, 160.0])
+    bow = np.array([0.0, 1.0, -2.0, 1.0, 0.0]) * 1e-3
+    record = cases.channel_record(6e-6 + 5e-6 * np.arange(5), charges, heights=8e-3 * (charges + 2.0) + bow)
+    cases.write_record(tmp_path / "linearity.raw", record)
+    printed = run_post("linearity", tmp_path, capsys)
+    slope, intercept = np.polyfit(charges, bow, 1)
+    residual = bow - (slope * charges + intercept)
+    full_scale = 8e-3 * 162.0
+    assert float(printed["inl_pct"]) == pytest.approx(np.abs(residual).max() / full_scale * 100, rel=1e-3)
+    assert float(printed["gain_mv_fc"]) == pytest.approx(8.0 + slope * 1e3, rel=1e-4)
+    assert float(printed["pedestal_fc"]) == pytest.approx((16e-3 + intercept) / (8e-3 + slope), abs=1e-3)
+    assert float(printed["full_scale_v"]) == pytest.approx(full_scale, rel=1e-4)
+    assert "gain_small_mv_fc" not in printed
+
+
+LEAKAGE_CHARGES = np.array([0.8, 20.0, 160.0])
+LEAKAGE_ONSETS = [6e-6, 11e-6, 16e-6]
+
+
+def write_leakage(folder, scale, offset, **options):
+    clean = cases.channel_record(LEAKAGE_ONSETS, LEAKAGE_CHARGES)
+    leaky = cases.channel_record(LEAKAGE_ONSETS, LEAKAGE_CHARGES, heights=scale * 8e-3 * LEAKAGE_CHARGES + offset,
+                                 **options)
+    cases.write_record(folder / "leakage_0.raw", clean)
+    cases.write_record(folder / "leakage_100n.raw", leaky)
+
+
+# worst at the largest charge, then at the smallest
+@pytest.mark.parametrize("scale, offset, worst", [(1.015, 2e-3, 21.2e-3 / 1.28), (0.985, 25e-3, 24.904e-3 / 1.28)])
+def test_post_leakage_slope_change_and_height_shift(tmp_path, capsys, scale, offset, worst):
+    write_leakage(tmp_path, scale, offset)
+    printed = run_post("leakage", tmp_path, capsys)
+    assert float(printed["gain_change_pct"]) == pytest.approx(1.5, rel=1e-4)
+    assert float(printed["height_shift_pct"]) == pytest.approx(worst * 100, rel=1e-4)
+    shifts = np.abs((scale - 1) * 8e-3 * LEAKAGE_CHARGES + offset) / 1.28 * 100
+    for label, shift in zip(["0p8", "20", "160"], shifts):
+        assert float(printed[f"height_shift_at_{label}fc_pct"]) == pytest.approx(shift, rel=1e-4)
+    assert float(printed["baseline_shift_mv"]) == pytest.approx(0, abs=1e-6)
+    for suffix in ("_0", "_100n"):
+        assert float(printed[f"rest_boost_ua{suffix}"]) == pytest.approx(0, abs=1e-9)
+        assert float(printed[f"shape_drift_mv_us{suffix}"]) == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("options", [{"drift": 0.2e3}, {"rest_boost": 0.2e-6}, {"offsets": [0, 0, 2e-3]}])
+def test_post_leakage_fails_when_the_leaky_run_is_unsettled(tmp_path, options):
+    write_leakage(tmp_path, 1.0, 0.0, **options)
+    assert post.main(["leakage", str(tmp_path)]) == 1
+
+
+def test_post_leakage_fails_on_a_missing_run_or_other_charges(tmp_path):
+    write_leakage(tmp_path, 1.0, 0.0)
+    cases.write_record(tmp_path / "leakage_100n.raw", cases.channel_record(LEAKAGE_ONSETS, [0.8, 40.0, 160.0]))
+    assert post.main(["leakage", str(tmp_path)]) == 1
+    (tmp_path / "leakage_100n.raw").unlink()
+    assert post.main(["leakage", str(tmp_path)]) == 1
+
+
+RATE_ONSETS = [6e-6, 30e-6, 32.5e-6, 35e-6]
+
+
+def write_rate(folder, offsets, deltas, **options):
+    """A lone 160 fC event, then three train events whose PEAK starts offsets away from rest and holds deltas
+    away from the lone event's held value."""
+    lone = 8e-3 * 160
+    heights = [lone] + [lone + delta - offset for offset, delta in zip(offsets, deltas)]
+    record = cases.channel_record(RATE_ONSETS, [160.0] * 4, heights=heights, offsets=[0.0] + list(offsets),
+                                  release=0.2e-6, hold=1.3e-6, **options)
+    record["v(reset)"][(record["time"] >= 5e-6) & (record["time"] < 5.8e-6)] = 0.0  # lone event: 1 us release
+    cases.write_record(folder / "rate.raw", record)
+
+
+@pytest.mark.parametrize("offsets, deltas", [([5e-3, 20e-3, -10e-3], [1e-3, -16e-3, 8e-3]),
+                                             ([20e-3, 5e-3, -10e-3], [-16e-3, 1e-3, 8e-3]),
+                                             ([5e-3, -20e-3, 10e-3], [1e-3, 8e-3, 16e-3])])
+def test_post_rate_reports_the_train_baseline_as_its_figure(tmp_path, capsys, offsets, deltas):
+    write_rate(tmp_path, offsets, deltas)
+    printed = run_post("rate", tmp_path, capsys)
+    assert float(printed["lone_height_v"]) == pytest.approx(1.28, rel=1e-5)
+    assert float(printed["baseline_shift_pct"]) == pytest.approx(20e-3 / 1.28 * 100, rel=1e-4)
+    assert float(printed["peak_shift_pct"]) == pytest.approx(16e-3 / 1.28 * 100, rel=1e-4)
+    assert float(printed["rest_boost_ua"]) == pytest.approx(0, abs=1e-9)
+
+
+def test_post_rate_fails_when_the_lone_event_is_unsettled(tmp_path):
+    write_rate(tmp_path, [0, 0, 0], [0, 0, 0], rest_boost=0.2e-6)
+    assert post.main(["rate", str(tmp_path)]) == 1
+
+
+def write_testpulse(folder, ratio, injection_offset=0.0, capacitance=100e-15, drop=None):
+    """External 80 fC at 6 us; 0.8 V on the test capacitor at 11 us holds ratio times the external height."""
+    external = 8e-3 * 80
+    record = cases.channel_record([6e-6, 11e-6], [80.0, 0.0], heights=[external, external * ratio],
+                                  offsets=[0.0, injection_offset])
+    time = record["time"]
+    record["v(inject)"] = np.where((time >= 11e-6) & (time < 13e-6), 1.2, 0.0)
+    record["v(vstep)"] = np.full_like(time, 0.8)
+    record["v(ramp)"] = 0.1e6 * time
+    record["i(vramp)"] = np.full_like(time, -capacitance * 0.1e6)
+    if drop:
+        record.pop(drop)
+    cases.write_record(folder / "testpulse.raw", record)
+
+
+@pytest.mark.parametrize("ratio", [1.02, 0.98])
+def test_post_testpulse_error(tmp_path, capsys, ratio):
+    write_testpulse(tmp_path, ratio)
+    printed = run_post("testpulse", tmp_path, capsys)
+    assert float(printed["ctest_ff"]) == pytest.approx(100, rel=1e-6)
+    assert float(printed["external_gain_mv_fc"]) == pytest.approx(8.0, rel=1e-4)
+    assert float(printed["test_gain_mv_fc"]) == pytest.approx(8.0 * ratio, rel=1e-4)
+    assert float(printed["error_pct"]) == pytest.approx(2.0, rel=1e-3)
+    assert float(printed["shape_drift_mv_us"]) == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("change", [{"injection_offset": 2e-3}, {"injection_offset": -2e-3}, {"drop": "v(ramp)"},
+                                    {"drop": "boost"}, {"capacitance": 0.0}])
+def test_post_testpulse_fails(tmp_path, change):
+    write_testpulse(tmp_path, 1.0, **change)
+    assert post.main(["testpulse", str(tmp_path)]) == 1
+
+
+def test_post_noise_checks_the_drift_before_the_held_pulse(tmp_path, capsys):
+    cases.write_noise_case(tmp_path, drift=0.05e3)
+    printed = run_post("noise", tmp_path, capsys)
+    assert float(printed["shape_drift_mv_us"]) == pytest.approx(0.05, rel=1e-4)
+    cases.write_noise_case(tmp_path, drift=0.15e3)
+    assert post.main(["noise", str(tmp_path)]) == 1
+
+
+def test_post_noise_baseline_comes_from_the_rest_window(tmp_path, capsys):
+    cases.write_noise_case(tmp_path)
+    pulse = read_raw(tmp_path / "noise_pulse.raw")[0]
+    shape = pulse["v(xdut.shape)"].copy()
+    shape[pulse["time"] < 0.5e-6] += 0.1
+    write_raw(tmp_path / "noise_pulse.raw", "Transient Analysis",
+              {"time": pulse["time"], "v(xdut.shape)": shape, "i(vsense)": pulse["i(vsense)"]})
+    printed = run_post("noise", tmp_path, capsys)
+    expected = cases.PULSE_HEIGHT / (cases.PULSE_CHARGE_FC * ELECTRONS_PER_FC) * 1e6
+    assert float(printed["shape_peak_uv_e"]) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", ["no current", "no pulse vector", "late start"])
+def test_post_noise_fails_on_a_bad_pulse(tmp_path, change):
+    cases.write_noise_case(tmp_path)
+    pulse = read_raw(tmp_path / "noise_pulse.raw")[0]
+    time, shape, current = pulse["time"], pulse["v(xdut.shape)"], pulse["i(vsense)"]
+    vectors = {"time": time, "v(xdut.shape)": shape, "i(vsense)": current}
+    if change == "no current":
+        vectors["i(vsense)"] = np.zeros_like(current)
+    elif change == "no pulse vector":
+        vectors.pop("v(xdut.shape)")
+    else:
+        vectors = {name: values[time >= 1.5e-6] for name, values in vectors.items()}
+    write_raw(tmp_path / "noise_pulse.raw", "Transient Analysis", vectors)
     assert post.main(["noise", str(tmp_path)]) == 1
