@@ -3,6 +3,8 @@
 import numpy as np
 
 ELECTRONS_PER_FC = 6241.509074
+REST_WINDOW = 1e-6  # s of rest checked before the first event
+REST_GAP = 20e-9  # s between that window and the event
 
 
 class MeasurementError(ValueError):
@@ -60,10 +62,6 @@ def onset(time, current, fraction=0.1):
     if magnitude.max() <= 0:
         raise MeasurementError("onset: the current is zero throughout the record")
     return float(time[np.argmax(magnitude > fraction * magnitude.max())])
-
-
-REST_WINDOW = 1e-6
-REST_GAP = 20e-9
 
 
 def settled_start(time, boost, shape, first_onset, boost_held=False, boost_limit=0.1e-6, drift_limit=0.1):

@@ -169,7 +169,7 @@ def testpulse(folder):
 def noise(folder, front=".xdut.xcore."):
     """ENC of a boosted event, from the resting .noise run.
 
-    Every measured event is boosted, so the CSA core's own noise reaches SHAPE through the boosted transfer:
+    During an event the CSA core runs boosted, so its own noise reaches SHAPE through the boosted transfer:
     its resting output density is scaled by |H_boost / H_rest|. Noise that enters after the core (shaper, peak
     hold, discriminator, bias) does not care how the core is biased and is taken as it is. The sum is divided
     by the peak of the response to one electron, from a pulse recorded with the boost held on for the whole

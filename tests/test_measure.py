@@ -241,6 +241,14 @@ def test_settled_start_window_edges(before, passes):
             rest_of(record)
 
 
+@pytest.mark.parametrize("first, second", [(0.03e-6, 0.07e-6), (0.07e-6, 0.03e-6)])
+def test_settled_start_reports_the_largest_boost(first, second):
+    record = cases.channel_record([6e-6], [20.0])
+    for when, value in ((5.2e-6, first), (5.7e-6, second)):
+        record["boost"][np.argmin(np.abs(record["time"] - when))] = value
+    assert rest_of(record)[0] == pytest.approx(0.07e-6, rel=1e-9)
+
+
 def test_settled_start_ignores_settling_before_the_window():
     record = cases.channel_record([6e-6], [20.0])
     early = record["time"] < 4.95e-6
