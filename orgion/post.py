@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (
-    ELECTRONS_PER_FC, REST_GAP, REST_WINDOW, MeasurementError, enc_electrons, event_heights, gain_line, inl_percent,
+    ELECTRONS_PER_FC, REST_GAP, REST_WINDOW, MeasurementError, edges, enc_electrons, event_heights, gain_line, inl_percent,
     onset, pulse_peak, settled_start, worst_deviation,
 )
 from .raw import RawFileError, read_raw
@@ -35,6 +35,12 @@ def _settled(plot, events, suffix=""):
     boost, drift = settled_start(plot["time"], plot["boost"], plot["v(xdut.shape)"], first)
     _say(f"rest_boost_ua{suffix}", boost * 1e6)
     _say(f"shape_drift_mv_us{suffix}", drift)
+
+
+def _mean(time, values):
+    if len(time) < 2 or time[-1] <= time[0]:
+        raise MeasurementError("a mean needs a window of two points or more")
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
 
 
 def _say(name, value):
@@ -116,6 +122,14 @@ def leakage(folder):
     _say("gain_change_pct", abs(leaky_slope / clean_slope - 1) * 100)
     _say("baseline_shift_mv", (leaky[0]["rest_v"] - clean[0]["rest_v"]) * 1e3)
 
+    # X against IN through the largest event with leakage, while Mpz must copy Mf
+    plot = _plot(folder, "leakage_100n.raw")
+    largest = max(leaky, key=lambda event: event["charge_fc"])["time_s"]
+    window = (plot["time"] >= largest) & (plot["time"] <= largest + 3e-6)
+    if window.sum() < 3:
+        raise MeasurementError("the record ends before the largest event has decayed")
+    _say("x_in_mv", float(np.abs(plot["v(xdut.x)"] - plot["v(in)"])[window].max()) * 1e3)
+
 
 def rate(folder):
     """The first event stands alone and the rest sit late in a periodic train. How far PEAK is from the lone
@@ -133,6 +147,8 @@ def rate(folder):
     peak, _ = worst_deviation([event["held_v"] for event in train], lone["held_v"])
     base, _ = worst_deviation([event["baseline_v"] for event in train], lone["baseline_v"])
     _say("lone_height_v", full_scale)
+    train_span = (plot["time"] >= train[0]["time_s"]) & (plot["time"] <= train[-1]["time_s"])
+    _say("supply_ua", -_mean(plot["time"][train_span], plot["i(vsupply)"][train_span]) * 1e6)
     _say("peak_shift_pct", peak / full_scale * 100)
     _say("baseline_shift_pct", base / full_scale * 100)
 
@@ -236,7 +252,40 @@ def powerup(folder, tolerance=5e-3):
     _say("settle_us", (latest - start) * 1e6)
 
 
-BENCHES = {function.__name__: function for function in (gain, linearity, leakage, rate, testpulse, noise, powerup)}
+def quiescent(folder, window=10e-6):
+    """Power over the last window of an idle record, with the boost off and SHAPE still at its end. Both supplies
+    count, and the bias current is already in the analog supply's."""
+    plot = _plot(folder, "quiescent.raw")
+    time = plot["time"]
+    boost, drift = settled_start(time, plot["boost"], plot["v(xdut.shape)"], time[-1] + REST_GAP)
+    inside = time >= time[-1] - window
+    if inside.sum() < 3 or time[0] > time[-1] - window:
+        raise MeasurementError(f"the idle record is shorter than the {window * 1e6:g} us window")
+    boost = max(boost, float(np.abs(plot["boost"][inside]).max()))
+    if boost > 0.1e-6:
+        raise MeasurementError(f"the boost carries {boost * 1e6:.3g} uA in the idle window")
+    analog = -_mean(time[inside], plot["i(vsupply)"][inside] * plot["v(vdd)"][inside])
+    logic = -_mean(time[inside], plot["i(vlogic)"][inside] * plot["v(vddl)"][inside])
+    _say("rest_boost_ua", boost * 1e6)
+    _say("shape_drift_mv_us", drift)
+    _say("supply_ua", -_mean(time[inside], plot["i(vsupply)"][inside]) * 1e6)
+    _say("power_uw", (analog + logic) * 1e6)
+
+
+def system(folder):
+    """Settle check of the self-test record before the sequencer's first injection; the count is the deck's."""
+    plot = _plot(folder, "system.raw")
+    time, inject = plot["time"], plot["v(xdut.inject_hv)"]
+    fired = edges(time, inject, 0.5 * float(plot["v(vdd)"][-1]))
+    if not len(fired):
+        raise MeasurementError("the sequencer fired no injection")
+    boost, drift = settled_start(time, plot["boost"], plot["v(xdut.shape)"], fired[0])
+    _say("rest_boost_ua", boost * 1e6)
+    _say("shape_drift_mv_us", drift)
+
+
+BENCHES = {function.__name__: function
+           for function in (gain, linearity, leakage, rate, testpulse, noise, powerup, quiescent, system)}
 
 
 def main(argv=None):
