@@ -9,7 +9,8 @@ vstep vstep 0 0
 vinject inject 0 0
 vhold_source hold_source 0 0
 rhold hold_source hold 100
-vreset_source reset_source 0 pulse({vl} 0 5u 2n 2n 4u 5u)
+* peak hold released throughout, as during an event; its release would kick SHAPE inside the settle window
+vreset_source reset_source 0 0
 rreset reset_source reset 100
 
 * 4 fC test event for the boosted response; ac 1 for .noise and .ac

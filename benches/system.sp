@@ -44,9 +44,9 @@ rreset_drive reset_drive reset 1k
 rinject_drive inject_drive inject 1k
 
 .control
-* Should the DC operating point fail, a 200 us transient one still settles the reference gate, the X
-* regulator and the bias filters (ngspice takes 10 us by default).
-optran 1 1 1 100n 200u 0
+* Should the DC operating point fail, the transient one is kept to 20 us, because the sequencer's bridges
+* make it slow. The post's settle check judges whether the channel rests before the first injection.
+optran 1 1 1 100n 20u 0
 save v(vddl) v(xdut.inject_hv) v(vdd) v(hit) v(done) v(pass) v(count3) v(count2) v(count1) v(count0) v(xdut.shape) v(peak) v(vth) @n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids]
 tran 5n 100u 0 10n
 let boost = abs(@n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids])

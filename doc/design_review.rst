@@ -143,3 +143,90 @@ Second review
        shrinks to about 2 mV at OUT; an IN path with a 50 mV threshold after gain takes the larger events.
      - Row ``scaler_quiet_at_rest`` (``csa_step.rest_boost_ua`` over 10 mismatch samples); ``csa_step`` also
        prints whether 0.8 fC fires the boost.
+
+Review of the first landed channel
+----------------------------------
+
+The landed channel was run again at the three corners, with the boost held by HOLD for a whole linearity
+record, with the trigger tied off, and over 30 mismatch samples of the gain deck with the scaler's nodes
+saved. Each case below was measured on the transistor schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The boost carries its own charge into the held peak. 0.8 fC held 19.6 mV instead of 6.4 mV at typical,
+       and under mismatch the intercept of held peak against charge spread by sigma 17 fC, because the two sink
+       boost devices differ by about 2 uA and the boosted pair turns that into an offset step on IN.
+     - high
+     - BOOST_FIX
+     - Rows ``boost_residual`` (charge into X in the first 0.5 us of a forced boost, every corner) and
+       ``pedestal_spread`` (3 sigma of the intercept over 30 samples, at most 2 fC); ``gain_spread`` is now
+       taken on the slope.
+   * - L2
+     - The scaler was not quiet after an event: in 13 of 30 samples it fired again with no event, and at
+       slow_cold the boost took about 4 us to decay.
+     - high
+     - DECAY_FIX
+     - Rows ``scaler_false_boosts`` (boosts with no event before and after 0.8, 20 and 160 fC, every corner,
+       10 samples) and ``boost_decay`` (1/e decay time, 0.7 to 1.5 us, every corner); ``scaler_retrigger``
+       is kept.
+   * - L3
+     - The peak hold reset at 1.6 uA took about 1.2 us from full scale, and its fading sink drained about 70 mV
+       after release. The linearity deck's 160 fC point started 95 mV above the baseline.
+     - high
+     - PEAK_FIX
+     - Rows ``peak_reset_settle`` (PEAK within 1 mV of SHAPE after 0.5 us of reset from full scale and from an
+       overload), ``peak_release_drift`` and ``peak_reset_recovery`` (0.5 us reset); ``rate_peak`` and
+       ``rate_baseline`` with a 0.5 us reset in each 2.5 us period.
+   * - L4
+     - No channel deck checked that the boost was off and SHAPE still before its first event, and the heights
+       were taken from PEAK before each event with no check that its reset had finished.
+     - high
+     - Every channel deck keeps a 200 us transient operating point as the fallback of the DC one (20 us in the
+       self-test deck, whose bridges make it slow). Every channel post prints the boost current and SHAPE's
+       drift over the microsecond before the first event and fails above 0.1 uA or 0.1 mV/us. Heights are
+       taken against the rest baseline, and a measurement fails when PEAK before an event is more than 1 mV
+       from it.
+     - ``rest_boost_ua`` and ``shape_drift_mv_us`` in the gain, linearity, leakage, rate, testpulse, quiescent
+       and system benches; pytest cases on the settle check and the rest baseline.
+   * - L5
+     - Several figures carried an offset: gain was a mean of height over charge, the leakage figure a height
+       ratio at 0.8 fC, and ENC was divided by the height of one event that carried the boost's onset.
+     - medium
+     - Gain is the least-squares slope of held peak against charge and the intercept is printed as the
+       pedestal. The leakage figure is the change of the slope over 0.8 to 160 fC, and the shift of each held
+       height is bounded on its own. ENC is divided by the peak per electron of a pulse recorded with the boost
+       held by HOLD from the operating point on.
+     - Rows ``gain_typical``, ``gain_spread``, ``leakage_gain``, ``leakage_height_shift`` (at most 0.5 % FS)
+       and ``enc``; pytest cases with known answers.
+   * - L6
+     - ENC 1164 e, with the folding sinks nearly as loud as the input pair.
+     - medium
+     - Not yet addressed; the noise work follows this review.
+     - Row ``enc``, on the pending list.
+   * - L7
+     - The peak hold's phase margin was 34.9 to 41.7 deg, with mirror poles near the crossover, and no case
+       charged below 1 uA.
+     - medium
+     - STAB_FIX
+     - Row ``peak_hold_stability``, whose sweep now charges with 0.15, 1, 5 and 17 uA.
+   * - L8
+     - 46.3 uW at typical against the 32 uW planned; each boost draws about 200 uA at its peak.
+     - medium
+     - The bias current was counted twice in the power figure; it is now taken from both supplies alone. The
+       per-block table and the scaler's trim follow with the noise work.
+     - Row ``power``; ``rate`` prints the mean supply current on the 400 kHz train (``supply_ua``) and
+       ``csa_step`` the boost's supply charge per event.
+   * - L9
+     - Detector leakage reaches the output baseline through the Mpz copies, the buffer and the V-to-I; at
+       slow_cold SHAPE rests at 2.04 V with 100 nA.
+     - high
+     - Not yet addressed; the noise and leakage work follows this review.
+     - Rows ``leakage_gain`` and ``leakage_height_shift``, on the pending list.

@@ -414,10 +414,16 @@ LEAKAGE_CHARGES = np.array([0.8, 20.0, 160.0])
 LEAKAGE_ONSETS = [6e-6, 11e-6, 16e-6]
 
 
-def write_leakage(folder, scale, offset, **options):
+def write_leakage(folder, scale, offset, x_gap=5e-3, **options):
+    """X stands x_gap above IN from 0.5 us after the largest event for 1 us, and 1 mV above it elsewhere."""
     clean = cases.channel_record(LEAKAGE_ONSETS, LEAKAGE_CHARGES)
     leaky = cases.channel_record(LEAKAGE_ONSETS, LEAKAGE_CHARGES, heights=scale * 8e-3 * LEAKAGE_CHARGES + offset,
                                  **options)
+    for record in (clean, leaky):
+        time = record["time"]
+        record["v(in)"] = np.full_like(time, 1.0)
+        excursion = (time >= LEAKAGE_ONSETS[-1] + 0.5e-6) & (time < LEAKAGE_ONSETS[-1] + 1.5e-6)
+        record["v(xdut.x)"] = 1.0 + np.where(excursion, x_gap, 1e-3)
     cases.write_record(folder / "leakage_0.raw", clean)
     cases.write_record(folder / "leakage_100n.raw", leaky)
 
@@ -433,6 +439,7 @@ def test_post_leakage_slope_change_and_height_shift(tmp_path, capsys, scale, off
     for label, shift in zip(["0p8", "20", "160"], shifts):
         assert float(printed[f"height_shift_at_{label}fc_pct"]) == pytest.approx(shift, rel=1e-4)
     assert float(printed["baseline_shift_mv"]) == pytest.approx(0, abs=1e-6)
+    assert float(printed["x_in_mv"]) == pytest.approx(5.0, rel=1e-6)
     for suffix in ("_0", "_100n"):
         assert float(printed[f"rest_boost_ua{suffix}"]) == pytest.approx(0, abs=1e-9)
         assert float(printed[f"shape_drift_mv_us{suffix}"]) == pytest.approx(0, abs=1e-6)
@@ -441,6 +448,20 @@ def test_post_leakage_slope_change_and_height_shift(tmp_path, capsys, scale, off
 @pytest.mark.parametrize("options", [{"drift": 0.2e3}, {"rest_boost": 0.2e-6}, {"offsets": [0, 0, 2e-3]}])
 def test_post_leakage_fails_when_the_leaky_run_is_unsettled(tmp_path, options):
     write_leakage(tmp_path, 1.0, 0.0, **options)
+    assert post.main(["leakage", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("gap", [-7e-3, 7e-3])
+def test_post_leakage_x_excursion_either_sign(tmp_path, capsys, gap):
+    write_leakage(tmp_path, 1.0, 0.0, x_gap=gap)
+    assert float(run_post("leakage", tmp_path, capsys)["x_in_mv"]) == pytest.approx(7.0, rel=1e-6)
+
+
+def test_post_leakage_fails_without_x(tmp_path):
+    write_leakage(tmp_path, 1.0, 0.0)
+    record = cases.channel_record(LEAKAGE_ONSETS, LEAKAGE_CHARGES)
+    record["v(in)"] = np.full_like(record["time"], 1.0)
+    cases.write_record(tmp_path / "leakage_100n.raw", record)
     assert post.main(["leakage", str(tmp_path)]) == 1
 
 
@@ -463,6 +484,8 @@ def write_rate(folder, offsets, deltas, **options):
     record = cases.channel_record(RATE_ONSETS, [160.0] * 4, heights=heights, offsets=[0.0] + list(offsets),
                                   release=0.2e-6, hold=1.3e-6, **options)
     record["v(reset)"][(record["time"] >= 5e-6) & (record["time"] < 5.8e-6)] = 0.0  # lone event: 1 us release
+    time = record["time"]
+    record["i(vsupply)"] = -np.where(time < 30e-6, 15e-6, 35e-6)  # 15 uA at rest, 35 uA on the train
     cases.write_record(folder / "rate.raw", record)
 
 
@@ -476,6 +499,7 @@ def test_post_rate_reports_the_train_baseline_as_its_figure(tmp_path, capsys, of
     assert float(printed["baseline_shift_pct"]) == pytest.approx(20e-3 / 1.28 * 100, rel=1e-4)
     assert float(printed["peak_shift_pct"]) == pytest.approx(16e-3 / 1.28 * 100, rel=1e-4)
     assert float(printed["rest_boost_ua"]) == pytest.approx(0, abs=1e-9)
+    assert float(printed["supply_ua"]) == pytest.approx(35.0, rel=1e-3)
 
 
 def test_post_rate_fails_when_the_lone_event_is_unsettled(tmp_path):
@@ -550,3 +574,58 @@ def test_post_noise_fails_on_a_bad_pulse(tmp_path, change):
         vectors = {name: values[time >= 1.5e-6] for name, values in vectors.items()}
     write_raw(tmp_path / "noise_pulse.raw", "Transient Analysis", vectors)
     assert post.main(["noise", str(tmp_path)]) == 1
+
+
+# idle power and the self-test record
+
+def write_quiescent(folder, analog=13e-6, logic=0.2e-6, boost=0.0, drift=0.0, end=20e-6):
+    time = np.linspace(0, end, 2001)
+    record = {"time": time, "i(vsupply)": np.full_like(time, -analog), "i(vlogic)": np.full_like(time, -logic),
+              "v(vdd)": np.full_like(time, 3.3), "v(vddl)": np.full_like(time, 1.2),
+              "v(xdut.shape)": cases.BASELINE + drift * time, "boost": np.full_like(time, boost)}
+    cases.write_record(folder / "quiescent.raw", record)
+
+
+def test_post_quiescent_power_from_both_supplies(tmp_path, capsys):
+    write_quiescent(tmp_path)
+    printed = run_post("quiescent", tmp_path, capsys)
+    assert float(printed["power_uw"]) == pytest.approx(13 * 3.3 + 0.2 * 1.2, rel=1e-6)
+    assert float(printed["supply_ua"]) == pytest.approx(13.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [{"boost": 0.2e-6}, {"drift": -0.2e3}, {"end": 5e-6}])
+def test_post_quiescent_fails_when_not_idle(tmp_path, change):
+    write_quiescent(tmp_path, **change)
+    assert post.main(["quiescent", str(tmp_path)]) == 1
+
+
+def test_post_quiescent_fails_on_a_boost_early_in_the_window(tmp_path):
+    write_quiescent(tmp_path)
+    plot = read_raw(tmp_path / "quiescent.raw")[0]
+    record = {name: plot[name] for name in plot.variables}
+    record["boost"] = np.where((record["time"] > 11e-6) & (record["time"] < 12e-6), 50e-6, 0.0)
+    cases.write_record(tmp_path / "quiescent.raw", record)
+    assert post.main(["quiescent", str(tmp_path)]) == 1
+
+
+def write_system(folder, first=8e-6, boost=0.0, drift=0.0):
+    time = np.linspace(0, 20e-6, 4001)
+    inject = np.where(((time >= first) & (time < first + 1e-6)) | ((time >= first + 5e-6) & (time < first + 6e-6)),
+                      3.3, 0.0)
+    boost_vector = np.where(time >= first, 100e-6, boost)
+    record = {"time": time, "v(vdd)": np.full_like(time, 3.3), "v(xdut.inject_hv)": inject,
+              "v(xdut.shape)": cases.BASELINE + drift * time, "boost": boost_vector}
+    cases.write_record(folder / "system.raw", record)
+
+
+def test_post_system_settle_before_the_first_injection(tmp_path, capsys):
+    write_system(tmp_path, drift=0.05e3)
+    printed = run_post("system", tmp_path, capsys)
+    assert float(printed["shape_drift_mv_us"]) == pytest.approx(0.05, rel=1e-3)
+    assert float(printed["rest_boost_ua"]) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("change", [{"boost": 0.2e-6}, {"drift": 0.2e3}, {"first": 0.5e-6}, {"first": 30e-6}])
+def test_post_system_fails(tmp_path, change):
+    write_system(tmp_path, **change)
+    assert post.main(["system", str(tmp_path)]) == 1
