@@ -64,7 +64,8 @@ xpeak vdd 0 shape_peak reset_peak peak pkh_p pkh_n peak_hold
 set noaskquit
 
 * Shaper: both loops have unity feedback onto a node the bench reaches (the regulator makes X follow VREF,
-* the V-to-I makes FS follow V1), so T = H/(1-H) from the closed-loop transfer H.
+* the V-to-I makes FS follow V1), so T = H/(1-H) from the closed-loop transfer H. A failed meas keeps
+* its old value, so the crossing is preset to -1 and a loop with no unity crossing stops the run.
 set shaper_worst = 180
 foreach il 0 100n
   alterparam ileak = $il
@@ -76,8 +77,12 @@ foreach il 0 100n
   let tl = h/(1-h)
   let tmag = mag(tl)
   let ph = 180/pi*cph(tl)
+  let fc = -1
   meas ac fc when tmag=1 fall=1
   meas ac phc find ph when tmag=1 fall=1
+  if fc < 0
+    echo "Error: the regulator loop has no unity crossing"
+  end
   let pm = 180+phc-360*ceil(phc/360)
   echo "loop regulator ileak=$il fc=$&fc pm=$&pm"
   if pm < $shaper_worst
@@ -90,8 +95,12 @@ foreach il 0 100n
   let tl = h/(1-h)
   let tmag = mag(tl)
   let ph = 180/pi*cph(tl)
+  let fc = -1
   meas ac fc when tmag=1 fall=1
   meas ac phc find ph when tmag=1 fall=1
+  if fc < 0
+    echo "Error: the follower loop has no unity crossing"
+  end
   let pm = 180+phc-360*ceil(phc/360)
   echo "loop follower ileak=$il fc=$&fc pm=$&pm"
   if pm < $shaper_worst
