@@ -10,13 +10,13 @@ vhold hold 0 0
 vinject inject 0 0
 
 * The lone event at 6 us is read between 5 and 9 us. In the train (10 us on, every 2.5 us) the peak hold is
-* released 0.2 us before each of the last four events and reset again 1.3 us after it, which leaves 1 us for
-* the reset and 1 us of hold for the converter.
+* reset for 0.5 us before each of the last four events and released 0.2 us before it, which leaves the
+* converter about 1.5 us of hold.
 vreset_source reset_source 0 pwl(0 {vl} 5u {vl} 5.002u 0 9u 0 9.002u {vl}
-+ 29.8u {vl} 29.802u 0 31.3u 0 31.302u {vl}
-+ 32.3u {vl} 32.302u 0 33.8u 0 33.802u {vl}
-+ 34.8u {vl} 34.802u 0 36.3u 0 36.302u {vl}
-+ 37.3u {vl} 37.302u 0 38.8u 0 38.802u {vl})
++ 29.8u {vl} 29.802u 0 31.8u 0 31.802u {vl}
++ 32.3u {vl} 32.302u 0 34.3u 0 34.302u {vl}
++ 34.8u {vl} 34.802u 0 36.8u 0 36.802u {vl}
++ 37.3u {vl} 37.302u 0)
 rreset reset_source reset 100
 
 idet_lone det 0 pulse(0 32u 6u 1n 1n 4n 1)

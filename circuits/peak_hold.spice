@@ -42,19 +42,21 @@ xrchs LIM CHS VSS rppd w=0.5u l=28u b=1                   $ about 30 kOhm degene
 xrlead FB PEAK VSS rppd w=0.5u l=9u b=3                   $ about 20 kOhm: zero near 5 MHz with the hold and load capacitance
 xchold PEAK VSS cap_cmim w=25.8u l=25.8u                  $ 1 pF hold capacitor
 
-* reset pull-down, closing the OTA as a follower
-xmrsi RESETB RESET VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 $ reset inverter
+* reset: a transconductor of its own, biased only while RESET is high, that sinks from FB while FB is
+* above SHAPE and stops about a millivolt above it, where the OTA already holds the charger off. It
+* leaves no current on the hold capacitor at release, and it never sources, so it cannot fight the charger.
+xmrsi RESETB RESET VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1  $ reset inverter
 xmrsp RESETB RESET VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-xmsbs SBS IREFP VDD VDD sg13_hv_pmos w=4u l=4u ng=4       $ 0.4 uA, on only during reset
-xmsbw SBD RESETB SBS VDD sg13_hv_pmos w=1u l=0.5u ng=1
-xmsbd SBD SBD VSS VSS sg13_hv_nmos w=1u l=2u ng=1         $ sink bias diode
-xmpass SG RESET SBD VSS sg13_hv_nmos w=0.5u l=0.5u ng=1   $ minimum size: little charge injected into SG at release
-xmsink FB SG VSS VSS sg13_hv_nmos w=4u l=2u ng=1          $ 1.6 uA pull-down: 1.9 V on 1.5 pF in about 2 us
-* After release the sink gate is discharged slowly, so the charger current fades over about
-* two microseconds instead of stopping at once, which would leave its overshoot on the hold capacitor.
-xcsg SG VSS cap_cmim w=14u l=14u                          $ 0.3 pF: slows the fade and dilutes the injection
-xmdsw SG RESETB DSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
-xmdsr DSS IREFN VSS VSS sg13_hv_nmos w=1u l=8u ng=1       $ half the reference: about 50 nA fade current
+xmrtl RTS IREFP VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2     $ 8 uA tail, during reset only
+xmrsw RTAIL RESETB RTS VDD sg13_hv_pmos w=4u l=0.5u ng=2
+xmrsh RDA SHAPE RTAIL VDD sg13_hv_pmos w=1u l=0.5u ng=1    $ small: its gate charge kicks SHAPE (about 100 fF) at each edge
+xmrfb RDB FB RTAIL VDD sg13_hv_pmos w=1u l=0.5u ng=1
+xmrdb RDB RDB VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+xmrmb RDA RDB VSS VSS sg13_hv_nmos w=2.2u l=1u ng=1        $ 1.1 of its diode: the sink stops just above SHAPE
+xmrda RDA RDA VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1        $ rectifies: only FB above SHAPE reaches the sink
+xmsink FB RDA VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1        $ 2x its diode: up to 16 uA, 2.7 V on 1.5 pF in about 0.3 us
+xmrof1 RDA RESETB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1  $ sink gate held at VSS in hold
+xmrof2 RDB RESETB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * wire load estimates
 cwpk PEAK VSS 5f
