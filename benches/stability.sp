@@ -101,9 +101,11 @@ foreach il 0 100n
 end
 echo "shaper_pm_deg = $shaper_worst"
 
-* Peak hold: the OTA compares FB with SHAPE, so FB/SHAPE = T/(1+T)
+* Peak hold: the OTA compares FB with SHAPE, so FB/SHAPE = T/(1+T). A case with no unity crossing
+* leaves the sentinel in fc and fails the figure.
 set peak_worst = 180
-foreach il 1u 5u 17u
+set peak_failed = 0
+foreach il 0.15u 1u 5u 17u
   foreach vs 0.6 1.2 2.2
     alterparam iload = $il
     alterparam vshape = $vs
@@ -116,16 +118,27 @@ foreach il 1u 5u 17u
     let tl = h/(1-h)
     let tmag = mag(tl)
     let ph = 180/pi*cph(tl)
+    let fc = -1
+    let phc = -1e9
     meas ac fc when tmag=1 fall=1
     meas ac phc find ph when tmag=1 fall=1
-    let pm = 180+phc-360*ceil(phc/360)
-    echo "loop peak iload=$il shape=$vs fc=$&fc pm=$&pm"
-    if pm < $peak_worst
-      set peak_worst = $&pm
+    if fc < 0
+      set peak_failed = 1
+      echo "loop peak iload=$il shape=$vs has no unity crossing"
+    else
+      let pm = 180+phc-360*ceil(phc/360)
+      echo "loop peak iload=$il shape=$vs fc=$&fc pm=$&pm"
+      if pm < $peak_worst
+        set peak_worst = $&pm
+      end
     end
   end
 end
-echo "peak_pm_deg = $peak_worst"
+if $peak_failed = 1
+  echo "peak_pm_deg = failed"
+else
+  echo "peak_pm_deg = $peak_worst"
+end
 
 * CSA at rest, then with the boost held on through HOLD
 alterparam iload = 1u
