@@ -18,7 +18,8 @@ xdut vdd 0 shape reset peak irefp irefn peak_hold
 .control
 set noaskquit
 let worst = 180
-foreach il 1u 5u 17u
+set failed = 0
+foreach il 0.15u 1u 5u 17u
   foreach vs 0.6 1.2 2.2
     alterparam iload = $il
     alterparam vshape = $vs
@@ -29,15 +30,26 @@ foreach il 1u 5u 17u
     let tl = h/(1-h)
     let tmag = mag(tl)
     let ph = 180/pi*cph(tl)
+    let fc = -1
+    let phc = -1e9
     meas ac fc when tmag=1 fall=1
     meas ac phc find ph when tmag=1 fall=1
-    let pm = 180+phc-360*ceil(phc/360)
-    echo "loop iload=$il shape=$vs fc=$&fc pm=$&pm"
-    if pm < worst
-      let worst = pm
+    if fc < 0
+      set failed = 1
+      echo "loop iload=$il shape=$vs has no unity crossing"
+    else
+      let pm = 180+phc-360*ceil(phc/360)
+      echo "loop iload=$il shape=$vs fc=$&fc pm=$&pm"
+      if pm < worst
+        let worst = pm
+      end
     end
   end
 end
-echo "peak_pm_deg = $&worst"
+if $failed = 1
+  echo "peak_pm_deg = failed"
+else
+  echo "peak_pm_deg = $&worst"
+end
 .endc
 .end
