@@ -42,19 +42,19 @@ xrchs LIM CHS VSS rppd w=0.5u l=28u b=1                   $ about 30 kOhm degene
 xrlead FB PEAK VSS rppd w=0.5u l=9u b=3                   $ about 20 kOhm: zero near 5 MHz with the hold and load capacitance
 xchold PEAK VSS cap_cmim w=25.8u l=25.8u                  $ 1 pF hold capacitor
 
-* reset: a transconductor of its own, biased only while RESET is high, that sinks from FB while FB is
-* above SHAPE and stops about a millivolt above it, where the OTA already holds the charger off. It
-* leaves no current on the hold capacitor at release, and it never sources, so it cannot fight the charger.
+* Reset. A transconductor of its own, biased only while RESET is high, sinks from FB while FB is above
+* SHAPE and stops a few millivolts from it. It never sources, so its sink current is near zero at release.
+* Where it stops below the OTA's own balance point, the charger still conducts at release.
 xmrsi RESETB RESET VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1  $ reset inverter
 xmrsp RESETB RESET VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-xmrtl RTS IREFP VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2     $ 8 uA tail, during reset only
+xmrtl RTS IREFP VDD VDD sg13_hv_pmos w=5u l=0.5u ng=2      $ 4 uA tail, during reset only
 xmrsw RTAIL RESETB RTS VDD sg13_hv_pmos w=4u l=0.5u ng=2
 xmrsh RDA SHAPE RTAIL VDD sg13_hv_pmos w=1u l=0.5u ng=1    $ small: its gate charge kicks SHAPE (about 100 fF) at each edge
 xmrfb RDB FB RTAIL VDD sg13_hv_pmos w=1u l=0.5u ng=1
 xmrdb RDB RDB VSS VSS sg13_hv_nmos w=2u l=1u ng=1
-xmrmb RDA RDB VSS VSS sg13_hv_nmos w=2.2u l=1u ng=1        $ 1.1 of its diode: the sink stops just above SHAPE
+xmrmb RDA RDB VSS VSS sg13_hv_nmos w=2.2u l=1u ng=1        $ 1.1 of its diode: sets where the sink stops
 xmrda RDA RDA VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1        $ rectifies: only FB above SHAPE reaches the sink
-xmsink FB RDA VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1        $ 2x its diode: up to 16 uA, 2.7 V on 1.5 pF in about 0.3 us
+xmsink FB RDA VSS VSS sg13_hv_nmos w=8u l=0.5u ng=1        $ 4x its diode: up to 16 uA, 2.7 V on 1.5 pF in about 0.3 us
 xmrof1 RDA RESETB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1  $ sink gate held at VSS in hold
 xmrof2 RDB RESETB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
