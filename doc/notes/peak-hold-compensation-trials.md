@@ -27,3 +27,18 @@ The last variant is the nearest candidate. It still misses at fast_hot with 1 uA
 ## Next steps
 
 We see two options. The first is more OTA current in the feedback-path mirrors only, which moves their poles without moving the crossover. The second is to cascode the diode side of each mirror, so that narrow inputs are not needed to push the poles out. The small-event overshoot comes from the OTA having to slew CG from near VDD to the charger threshold. It needs its own fix, whichever compensation is chosen.
+
+## The 0.15 uA case
+
+The sweep now also charges with 0.15 uA. There the charger's transconductance is only about 4 uS, the crossover falls to 4 to 5 MHz, below the lead zero, and the present netlist has its worst margin: 36.2, 39.7 and 30.3 deg at typical, slow_cold and fast_hot.
+
+| Variant (all with the reset transconductor) | PM typ / slow_cold / fast_hot (deg) | Held at 160 fC against SHAPE, typ / fast_hot |
+|---|---|---|
+| present netlist | 36.2 / 39.7 / 30.3 | -0.4 % / +9.0 % |
+| every mirror and turnaround cascoded, 1 um mirrors, 4 um inputs | 27.3 / 32.3 / 20.3 | not run |
+| cascoded, 0.5 um mirrors, 2 um inputs, Rlead 20 kOhm | 34.0 / 37.0 / 28.3 | +2.8 % / +15.2 % |
+| cascoded, 0.5 um mirrors, 2 um inputs, Rlead 30 kOhm | 46.6 / 49.8 / 39.5 | -3.0 % / -1.6 % |
+| cascoded, 0.5 um mirrors, 1 um inputs, Rlead 40 kOhm | 52.1 / 51.8 / 48.3 | -6.4 % / -4.9 % |
+| cascoded, 0.5 um mirrors, 1 um inputs, Rlead 20 kOhm, 4 um charger | 38.3 / 40.4 / 33.1 | not run |
+
+Margins come from peak_loop, held peaks from a block bench with 0.8, 8, 80 and 160 fC events into the real shaper. The 40 kOhm variant meets the row, but its 60 ns lead delay leaves the held peak 4.1 to 7.3 % below SHAPE's maximum at 80 and 160 fC, so it was not kept. The overshoot at fast_hot, which the netlist before the reset change had as well (+118 mV at 160 fC), comes from the charger running at its limit on the rising edge, after which the OTA has to slew CG back up by about a volt. A clamp that keeps CG from going lower than the limit needs would shorten that recovery and is worth trying next, together with a lead zero that only acts at low charger current.
