@@ -31,7 +31,7 @@ The pair also kicks SHAPE by 1.5 to 3.5 mV at each reset edge, because SHAPE has
 ## Attempts
 
 1. A second output of the OTA, on only during reset, drove a sink gate (SG) with a small dead band. The SG branch balanced 9 mV below the CG branch at typical (its PMOS outputs see 2.7 V more drain voltage than their diodes), so charger and sink fought, and PEAK jumped 12 mV at release. With cascoded PMOS outputs on SG the branches still balanced 1.4 to 2.7 mV apart, and the SG offset moved by 12 mV per volt of SG level, which sits near 0.3 V at the end of reset.
-2. The OTA with cascodes on the CG pull-downs and the turnaround mirrors (gate voltages from a second diode stacked on each reference pin), with the reset transconductor above. The OTA offset at CG = VDD - 0.7 V was 0.47, 0.40 and 0.40 mV at the three corners, but the tracking loop's phase margin fell to 27.3, 32.3 and 20.3 deg, and PEAK still ended 4.0 to 6.3 mV from SHAPE after a 160 fC event.
+2. The OTA with cascodes on the CG pull-downs and the turnaround mirrors (gate voltages from a second diode stacked on each reference pin), with the reset transconductor above. The OTA offset at CG = VDD - 0.7 V was 0.47, 0.40 and 0.40 mV at the three corners, but the tracking loop's phase margin fell to 27.3, 32.3 and 20.3 deg, and PEAK still ended 4.0 to 6.3 mV from SHAPE after a 160 fC event. Cascoding only the CG pull-downs, with the PMOS-pair turnaround trimmed to 0.4 um, put the charger's 1 nA point at -0.9, +1.7 and -1.4 mV, but the margin fell to 28.7, 33.1 and 22.2 deg.
 3. The same cascoded OTA with 0.5 um NMOS mirrors, 1 um inputs and a 40 kOhm lead resistor: phase margin 52.1, 51.8 and 48.3 deg, but the held peak fell 4.1 to 7.3 % below SHAPE's maximum at 80 and 160 fC (60 ns lead delay), and the charger's 1 nA point was 4.5, 3.0 and 8.5 mV, so the release drift reached 7.6 mV at fast_hot.
 
 ## Next step
