@@ -15,8 +15,8 @@ Figures from `peak_reset` (block bench, 160 and 300 fC, 0 and 100 nA) and `rate`
 | reset_error_mv, PEAK less SHAPE at the end of a 0.5 us reset | 2.57 | 8.23 | 1.61 | 1 |
 | release_drift_mv, PEAK movement over 2 us after release | 2.06 | 1.95 | 9.37 | 1 |
 | after_full_scale_error_mv, 8 fC held 0.2 us after release | 2.24 | 1.61 | 6.85 | 8 |
-| rate.peak_shift_pct | 2.38 | 2.25 | 0.30 | 2 |
-| rate.baseline_shift_pct | 1.09 | 1.78 | 0.58 | 2 |
+| rate.peak_shift_pct | 2.39 | 2.19 | 0.41 | 2 |
+| rate.baseline_shift_pct | 1.09 | 1.78 | 0.56 | 2 |
 
 The linearity bench gives an INL of 1.33, 0.42 and 1.73 % FS at typical, slow_cold and fast_hot, against 3.41, 5.09 and 1.92 % FS with the earlier reset.
 
