@@ -7,7 +7,10 @@ vth vth 0 2.9
 vstep vstep 0 0
 vhold hold 0 0
 vinject inject 0 0
-vreset_source reset_source 0 pulse({vdd_logic} 0 5u 2n 2n 4u 5u)
+* The first release comes 3 us before the first event, so the settle window before it holds no
+* release kick on SHAPE.
+vreset_source reset_pulse 0 pulse({vdd_logic} 0 5u 2n 2n 4u 5u)
+vreset_early reset_source reset_pulse pwl(0 0 3u 0 3.002u {-vdd_logic} 5u {-vdd_logic} 5.002u 0)
 rreset reset_source reset 100
 
 * 0.8, 4, 20, 80 and 160 fC, 5 us apart

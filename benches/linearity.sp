@@ -9,7 +9,10 @@ vhold hold 0 0
 vinject inject 0 0
 
 * reset high for 1 us every 5 us from 9 us on; one event 1 us after each release
-vreset_source reset_source 0 pulse({vdd_logic} 0 5u 2n 2n 4u 5u)
+* The first release comes 3 us before the first event, so the settle window before it holds no
+* release kick on SHAPE.
+vreset_source reset_pulse 0 pulse({vdd_logic} 0 5u 2n 2n 4u 5u)
+vreset_early reset_source reset_pulse pwl(0 0 3u 0 3.002u {-vdd_logic} 5u {-vdd_logic} 5.002u 0)
 rreset reset_source reset 100
 
 * 5 ns detector pulses, q = I * 5 ns

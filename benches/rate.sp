@@ -9,10 +9,10 @@ vstep vstep 0 0
 vhold hold 0 0
 vinject inject 0 0
 
-* The lone event at 6 us is read between 5 and 9 us. In the train (10 us on, every 2.5 us) the peak hold is
+* The lone event at 6 us is read between 3 and 9 us. In the train (10 us on, every 2.5 us) the peak hold is
 * released at 27.8 us to pick up the tail of an event, then reset for 0.5 us before each of the last four
 * events and released 0.2 us ahead of it, which leaves the converter about 1.5 us of hold.
-vreset_source reset_source 0 pwl(0 {vl} 5u {vl} 5.002u 0 9u 0 9.002u {vl}
+vreset_source reset_source 0 pwl(0 {vl} 3u {vl} 3.002u 0 9u 0 9.002u {vl}
 + 27.8u {vl} 27.802u 0 29.3u 0 29.302u {vl}
 + 29.8u {vl} 29.802u 0 31.8u 0 31.802u {vl}
 + 32.3u {vl} 32.302u 0 34.3u 0 34.302u {vl}

@@ -11,7 +11,10 @@ vhold hold 0 0
 vstep_source vstep_source 0 0.8
 rstep vstep_source vstep 1k
 
-vreset_source reset_source 0 pulse({vl} 0 5u 2n 2n 4u 5u)
+* The first release comes 3 us before the first event, so the settle window before it holds no
+* release kick on SHAPE.
+vreset_source reset_pulse 0 pulse({vl} 0 5u 2n 2n 4u 5u)
+vreset_early reset_source reset_pulse pwl(0 0 3u 0 3.002u {-vl} 5u {-vl} 5.002u 0)
 rreset reset_source reset 100
 
 * external 80 fC at 6 us, test injection at 11 us
