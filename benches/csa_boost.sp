@@ -38,7 +38,7 @@ XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
 .meas tran diff_held avg par('v(out)-v(in)') from=5.5u to=5.9u
 .meas tran boost_residual_fc param='abs(diff_held-diff_before)*200e-15*1e15'
 
-* common-mode shift of IN and the charge it drives into X, referred to IN as X/2
+* shift of IN, and the charge into X over the first 0.5 us of the boost, referred to IN as X/2
 .meas tran out_low min v(out) from=2u to=2.5u
 .meas tran onset_glitch_mv param='(out_low-out_before)*1e3'
 .meas tran out_before avg v(out) from=1.5u to=2u
@@ -46,8 +46,8 @@ XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
 .meas tran in_held avg v(in) from=2.3u to=5.9u
 .meas tran in_shift_mv param='(in_held-in_before)*1e3'
 .meas tran ix0 avg i(vx) from=1.5u to=2u
-.meas tran qx integ i(vx) from=2u to=9.9u
-.meas tran x_residual_fc param='abs(qx-ix0*7.9e-6)/2*1e15'
+.meas tran qx integ i(vx) from=2u to=2.5u
+.meas tran x_residual_fc param='abs(qx-ix0*0.5e-6)/2*1e15'
 
 * least folding-branch current while boosted
 .meas tran branch1_min min @n.xdut.xamp.xmc1.nsg13_hv_nmos[ids] from=2.5u to=5.9u

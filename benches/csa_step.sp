@@ -64,5 +64,5 @@ XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
 .meas tran tail_boost_max max @n.xdut.xamp.xmtb.nsg13_hv_pmos[ids] from=14u to=16u
 .meas tran tail_boost_peak_ua param='max(abs(tail_boost_min),abs(tail_boost_max))*1e6'
 .meas tran boost_fires_0p8 param='(iq-imin1)>10e-6 ? 1 : 0'
-.save v(out) v(in) i(vsup) i(vx) @n.xdut.xamp.xmtb.nsg13_hv_pmos[ids] v(xdut.boostp) v(xdut.xscaler.det1) v(xdut.xscaler.det2) v(xdut.inref) v(xdut.mfg)
+.save v(out) v(in) i(vsup) @n.xdut.xamp.xmtb.nsg13_hv_pmos[ids] v(xdut.mfg) v(xdut.boostp) v(xdut.boostn) v(xdut.boostb) v(xdut.xamp.cs) v(xdut.xamp.fold1) v(xdut.xamp.fold2) v(xdut.xscaler.decay) v(xdut.xscaler.fireb) v(xdut.xscaler.det2) v(xdut.xscaler.fasti) v(xdut.inref) v(xdut.xscaler.ft)
 .end

@@ -1,5 +1,5 @@
 * Bias scaler: edge detector on OUT, boost generator, reference gate of the input pair
-.subckt bias_scaler VDD VSS IN OUT VREF INREF HOLD INJ RAMP BOOSTP BOOSTN MFG VBP VBN
+.subckt bias_scaler VDD VSS IN OUT VREF INREF HOLD INJ RAMP BOOSTP BOOSTN BOOSTB MFG VBP VBN
 
 * coupling
 XCC OUT EDGE cap_cmim w=8.1u l=8.1u                      $ unit cell, 100 fF
@@ -53,18 +53,13 @@ XMLP LOCK TIMER VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1     $ strong pull-up: LOCK
 XMLN LOCK TIMER VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1     $ weak
 XMTI TIMER FASTI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1   $ empties the timer like MN1
 
-* fire logic
-* Every rise of DET2 empties the timer node, which then refills at a fixed rate, so FIRE
-* stays high for about 0.8 us after the last edge. The boost's own onset glitch on OUT
-* can therefore not cut the boost short.
+* lockout timer
+* Every rise of DET2 or of the IN path empties the timer node, which then refills at a fixed
+* rate. It only locks the IN path out, so nothing can cut the boost short.
 XMN1 TIMER DET2 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1    $ empties the timer within a few ns
 XMN2 TIMER HOLD VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1  $ minimum gate
-XMP1 TIMER VBP VDD VDD sg13_hv_pmos w=0.4u l=4u ng=1     $ 0.2x reference: 50 nA refill sets the boost length
+XMP1 TIMER VBP VDD VDD sg13_hv_pmos w=0.4u l=4u ng=1     $ 0.2x reference: 50 nA refill sets the lockout
 XCT TIMER VSS cap_cmim w=5u l=5u                         $ 40 fF timer capacitor
-XMN3 FIRE TIMER VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1    $ long: trips late in the refill, little current on the slow ramp
-XMP3 FIRE TIMER VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
-XMN4 FIREB FIRE VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1  $ drives the clamp switch gate
-XMP4 FIREB FIRE VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 * quiet during the injector return
 * The plate's return pulls OUT down by tens of mV, and OUT comes back up when the return
@@ -76,24 +71,55 @@ XMQN1 QUIET VBN VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1     $ 0.1x reference: 25 n
 XMQN2 QUIET INJ VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1   $ ends the quiet time at the next injection
 XMQD DET2 QUIET VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1     $ outruns the 400 nA of MLB
 
-* boost clamp while firing
-XMBD CLAMP CLAMP VDD VDD sg13_hv_pmos w=40u l=0.5u ng=20 $ 1/5.7 of MTB: the clamp current sets the peak tail boost
-XMFS CLAMP FIRE FIRED VSS sg13_hv_nmos w=4u l=0.5u ng=1  $ switch
-XMFI FIRED VBN VSS VSS sg13_hv_nmos w=40u l=1u ng=8      $ 80x reference by W/L: 20 uA slews BOOSTP in about 20 ns, short L keeps IREFN light
-XMSW BOOSTP FIREB CLAMP VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ small: little channel charge into BOOSTP when the clamp opens
+* fire
+* A short one-shot: every rise of DET2 or of the IN path empties FT, which refills in about
+* 0.2 us. FIRE then charges CD to VDD, so even a few-ns trigger gives a full boost.
+XMFT1 FT DET2 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1      $ empties FT within a few ns
+XMFT2 FT FASTI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMFT3 FT HOLD VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1    $ HOLD keeps the one-shot fired
+XMFTP FT VBP VDD VDD sg13_hv_pmos w=2u l=4u ng=1         $ 1x reference: 0.25 uA refill
+XCFT FT VSS cap_cmim w=5u l=5u                           $ 40 fF: about 0.2 us of fire
+XMFN FIRE FT VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
+XMFP FIRE FT VDD VDD sg13_hv_pmos w=0.3u l=1u ng=1
+XMFBN FIREB FIRE VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1   $ drives the charge switch
+XMFBP FIREB FIRE VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMCH DECAY FIREB VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2    $ charges CD to VDD within a few ns
 
 * decay
-* After the clamp opens, BOOSTP floats on the gate capacitance of the boost devices
-* and a small current pulls it up to VDD, so the boost decays over about 1 us.
-XMDK BOOSTP VBP VDD VDD sg13_hv_pmos w=0.8u l=4u ng=1    $ 0.4x reference: 100 nA
+* The boost follows DECAY, which falls with the time constant of CD and RD once the fire
+* inputs are low. MVI cuts off a threshold above VSS, so the boost itself falls to 1/e in
+* about 0.7 of that time constant.
+XCD DECAY VSS cap_cmim w=25.6u l=25.6u                    $ 1 pF
+XRD DECAY VSS VSS rppd w=0.5u l=46u b=61                  $ about 1.45 MOhm: 1.45 us with CD
+XMVI BOOSTP DECAY SVI VSS sg13_hv_nmos w=8u l=1u ng=2     $ V-to-I: about 20 uA into MBD with DECAY at VDD
+XRVI SVI VSS VSS rppd w=1u l=30u b=15                     $ about 120 kOhm: sets the peak boost
+XMBD BOOSTP BOOSTP VDD VDD sg13_hv_pmos w=40u l=0.5u ng=20 $ 1/5.7 of MTB
+
+* onset kicks
+* BOOSTN only follows BOOSTP through MBS, so the tail boost would lead the sinks and lift the
+* common source. DECAY's rising edge therefore kicks both gates to about their boosted levels
+* within a few ns, BOOSTN through XCK and BOOSTP through the charge that XCS draws through MVI.
+XCS SVI VSS cap_cmim w=8.1u l=8.1u                        $ 100 fF
+XCK DECAY BOOSTN cap_cmim w=8.1u l=8.1u                   $ 100 fF
 
 * sink boost
-XMBS BOOSTN BOOSTP VDD VDD sg13_hv_pmos w=72u l=0.5u ng=36 $ 1.8x MBD: 36 uA peak keeps BOOSTN within a few ns of the tail
-XMBN BOOSTN BOOSTN VSS VSS sg13_hv_nmos w=30u l=0.5u ng=12 $ 1/1.92 of each sink boost device
+XMBS BOOSTN BOOSTP VDD VDD sg13_hv_pmos w=36u l=0.5u ng=12 $ 0.9x MBD: 15 uA peak, one sink boost unit
+XMBN BOOSTN BOOSTN SBN VSS sg13_hv_nmos w=28u l=1u ng=4   $ copy of a sink boost unit
+XRBN SBN VSS VSS rppd w=1u l=14u b=3                       $ copy of a sink boost unit
+
+* branch boost gate
+XMNBB BOOSTB BOOSTN SBB VSS sg13_hv_nmos w=28u l=1u ng=4  $ one sink boost unit: 15 uA into the diode
+XRNBB SBB VSS VSS rppd w=1u l=14u b=3
+XMPBA BOOSTB BOOSTB PBA VDD sg13_hv_pmos w=8u l=1u ng=2   $ three branch boost units: each side gets 10 uA, the mirror the rest
+XRPBA VDD PBA VDD rppd w=1u l=27u b=3
+XMPBB BOOSTB BOOSTB PBB VDD sg13_hv_pmos w=8u l=1u ng=2
+XRPBB VDD PBB VDD rppd w=1u l=27u b=3
+XMPBC BOOSTB BOOSTB PBC VDD sg13_hv_pmos w=8u l=1u ng=2
+XRPBC VDD PBC VDD rppd w=1u l=27u b=3
 
 * BOOSTN keep-alive
 * A standing 44 nA holds BOOSTN near threshold, so the sink boost starts with the tail
-* boost instead of 100 ns later. It adds 0.25 uA to each sink, which the main sinks omit.
+* boost instead of 100 ns later. It adds about 0.2 uA to each sink, which the main sinks omit.
 XMKA BOOSTN VBP VDD VDD sg13_hv_pmos w=0.35u l=4u ng=1   $ 0.175x reference: 44 nA
 
 * reference gate of the input pair
@@ -117,4 +143,5 @@ XCREF4 INREF VSS cap_cmim w=19.5u l=19.5u
 CWEDGE EDGE VSS 2f
 CWBP BOOSTP VSS 5f
 CWBN BOOSTN VSS 5f
+CWBB BOOSTB VSS 5f
 .ends bias_scaler

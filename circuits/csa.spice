@@ -1,5 +1,5 @@
 * Folded-cascode charge amplifier with PMOS input and MOS feedback
-.subckt csa VDD VSS IN INREF OUT VREF MFG BOOSTP BOOSTN IREFP IREFN
+.subckt csa VDD VSS IN INREF OUT VREF MFG BOOSTP BOOSTN BOOSTB IREFP IREFN
 
 * reference diodes
 XMPR IREFP IREFP VDD VDD sg13_hv_pmos w=2u l=4u ng=1       $ L 4u: mirror accuracy at 0.25 uA
@@ -10,14 +10,49 @@ XMT CS IREFP VDD VDD sg13_hv_pmos w=48u l=4u ng=24       $ 24x reference: 6 uA t
 XMTB CS BOOSTP VDD VDD sg13_hv_pmos w=228u l=0.5u ng=114 $ 28.5x boost clamp: 114 uA peak
 
 * input pair
-XM1 FOLD1 IN CS VDD sg13_hv_pmos w=60u l=1u ng=6         $ W/L 60: weak inversion at 3 uA for noise
-XM2 FOLD2 INREF CS VDD sg13_hv_pmos w=60u l=1u ng=6      $ matches the IN device
+* Each side is four unit devices, drawn interleaved. Wide and short for the boosted gm: at the
+* 45 uA boosted side current the pair stays near weak inversion, so a current imbalance in the
+* boost devices becomes a small offset step on IN.
+XM1A FOLD1 IN CS VDD sg13_hv_pmos w=30u l=0.5u ng=3      $ 120u/0.5u a side: gm 0.73 mS boosted, 60 um2 like the first cut for 1/f
+XM1B FOLD1 IN CS VDD sg13_hv_pmos w=30u l=0.5u ng=3
+XM1C FOLD1 IN CS VDD sg13_hv_pmos w=30u l=0.5u ng=3
+XM1D FOLD1 IN CS VDD sg13_hv_pmos w=30u l=0.5u ng=3
+XM2A FOLD2 INREF CS VDD sg13_hv_pmos w=30u l=0.5u ng=3   $ matches the IN side
+XM2B FOLD2 INREF CS VDD sg13_hv_pmos w=30u l=0.5u ng=3
+XM2C FOLD2 INREF CS VDD sg13_hv_pmos w=30u l=0.5u ng=3
+XM2D FOLD2 INREF CS VDD sg13_hv_pmos w=30u l=0.5u ng=3
 
 * folding sinks
-XMN1 FOLD1 IREFN VSS VSS sg13_hv_nmos w=26u l=4u ng=13     $ 13x: 3.25 uA plus 0.25 uA from the boost device, L 4u for low 1/f
-XMN2 FOLD2 IREFN VSS VSS sg13_hv_nmos w=26u l=4u ng=13     $ matches MN1
-XMNB1 FOLD1 BOOSTN VSS VSS sg13_hv_nmos w=57.5u l=0.5u ng=23 $ 5.75x boost diode: 60% of the tail step, short L for a fast gate
-XMNB2 FOLD2 BOOSTN VSS VSS sg13_hv_nmos w=57.5u l=0.5u ng=23 $ 5.75x boost diode: 60% of the tail step, short L for a fast gate
+* Degenerated, because a static imbalance between the sinks is divided by the pair's gm, which
+* rises tenfold under boost, so it would step the offset on IN. Their own gate reference
+* keeps the scaler's mirrors on IREFN undisturbed.
+XMPSR SNK IREFP VDD VDD sg13_hv_pmos w=2u l=4u ng=1        $ 1x reference: 0.25 uA into the sink diode
+XMNSR SNK SNK SNR VSS sg13_hv_nmos w=1u l=12u ng=1         $ 1/13 of a sink, same L and current density
+XRNSR SNR VSS VSS rppd w=0.5u l=46u b=34                   $ 13x the sink resistor: the same 0.2 V drop
+XMN1 FOLD1 SNK SN1 VSS sg13_hv_nmos w=13u l=12u ng=2       $ 3.3 uA plus the keep-alive share, L 12u and long for low 1/f and low gm
+XRN1 SN1 VSS VSS rppd w=1u l=28u b=7                       $ about 57 kOhm: 0.2 V, sets the rest current match
+XMN2 FOLD2 SNK SN2 VSS sg13_hv_nmos w=13u l=12u ng=2       $ matches MN1
+XRN2 SN2 VSS VSS rppd w=1u l=28u b=7
+
+* sink boost
+* Four degenerated units a side, each a copy of the BOOSTN diode unit in the bias scaler. The rppd
+* drop of about 0.2 V cuts the threshold mismatch by gm R + 1, and the units average the length error.
+XMNB1A FOLD1 BOOSTN SB1A VSS sg13_hv_nmos w=28u l=1u ng=4  $ 13.5 uA a unit: 60% of the tail step over four units
+XRNB1A SB1A VSS VSS rppd w=1u l=14u b=3                    $ about 15 kOhm: 0.2 V at 13.5 uA, still fits under FOLD
+XMNB1B FOLD1 BOOSTN SB1B VSS sg13_hv_nmos w=28u l=1u ng=4
+XRNB1B SB1B VSS VSS rppd w=1u l=14u b=3
+XMNB1C FOLD1 BOOSTN SB1C VSS sg13_hv_nmos w=28u l=1u ng=4
+XRNB1C SB1C VSS VSS rppd w=1u l=14u b=3
+XMNB1D FOLD1 BOOSTN SB1D VSS sg13_hv_nmos w=28u l=1u ng=4
+XRNB1D SB1D VSS VSS rppd w=1u l=14u b=3
+XMNB2A FOLD2 BOOSTN SB2A VSS sg13_hv_nmos w=28u l=1u ng=4  $ matches the FOLD1 side
+XRNB2A SB2A VSS VSS rppd w=1u l=14u b=3
+XMNB2B FOLD2 BOOSTN SB2B VSS sg13_hv_nmos w=28u l=1u ng=4
+XRNB2B SB2B VSS VSS rppd w=1u l=14u b=3
+XMNB2C FOLD2 BOOSTN SB2C VSS sg13_hv_nmos w=28u l=1u ng=4
+XRNB2C SB2C VSS VSS rppd w=1u l=14u b=3
+XMNB2D FOLD2 BOOSTN SB2D VSS sg13_hv_nmos w=28u l=1u ng=4
+XRNB2D SB2D VSS VSS rppd w=1u l=14u b=3
 
 * cascodes
 XMC1 OUT VCN FOLD1 VSS sg13_hv_nmos w=10u l=1u ng=2      $ wide: small gate swing at 12 uA boosted
@@ -30,10 +65,17 @@ XMP1 OUTT MIRT VDD VDD sg13_hv_pmos w=40u l=1u ng=8      $ matches MP2
 XMPC1 OUT MIR OUTT VDD sg13_hv_pmos w=40u l=1u ng=8      $ matches MPC2
 
 * branch boost
-* Most of the 11 uA that each branch gains under boost is fed from these sources, so the
-* mirror does not have to slew with it and OUT stays put when the boost turns on.
-XMPB1 OUTT BOOSTP VDD VDD sg13_hv_pmos w=30u l=0.5u ng=15 $ 0.75x boost clamp: 15 uA, nearly all of the branch step
-XMPB2 MIRT BOOSTP VDD VDD sg13_hv_pmos w=30u l=0.5u ng=15 $ matches MPB1
+* Most of the 14 uA that each branch gains under boost is fed from these sources, so the mirror
+* barely slews and adds little mismatch of its own to the step. Two degenerated units a side, mirrored
+* from the BOOSTB diode in the bias scaler, which carries one sink boost unit's current.
+XMPB1A OUTT BOOSTB PB1A VDD sg13_hv_pmos w=8u l=1u ng=2   $ 5 uA a unit: 70% of the branch step
+XRPB1A VDD PB1A VDD rppd w=1u l=27u b=3                     $ about 27 kOhm: 0.14 V at 5 uA
+XMPB1B OUTT BOOSTB PB1B VDD sg13_hv_pmos w=8u l=1u ng=2
+XRPB1B VDD PB1B VDD rppd w=1u l=27u b=3
+XMPB2A MIRT BOOSTB PB2A VDD sg13_hv_pmos w=8u l=1u ng=2   $ matches the OUTT side
+XRPB2A VDD PB2A VDD rppd w=1u l=27u b=3
+XMPB2B MIRT BOOSTB PB2B VDD sg13_hv_pmos w=8u l=1u ng=2
+XRPB2B VDD PB2B VDD rppd w=1u l=27u b=3
 
 * cascode gate bias
 XMVC VCN IREFP VDD VDD sg13_hv_pmos w=2u l=4u ng=1         $ 0.25 uA into the diode stack
@@ -58,8 +100,8 @@ XMR3 MR3 MFG MR2 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 XMR4 MFG MFG MR3 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 
 * wire load estimates
-CWCS CS VSS 5f
-CWF1 FOLD1 VSS 3f
-CWF2 FOLD2 VSS 3f
+CWCS CS VSS 8f
+CWF1 FOLD1 VSS 8f
+CWF2 FOLD2 VSS 8f
 CWMFG MFG VSS 5f
 .ends csa

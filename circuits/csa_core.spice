@@ -1,7 +1,7 @@
 * Charge amplifier core: CSA, bias scaler, pole-zero network and test injector
 .subckt csa_core VDD VSS IN VREF VSTEP INJ HOLD OUT X IREFP IREFN
-XAMP VDD VSS IN INREF OUT VREF MFG BOOSTP BOOSTN IREFP IREFN csa
-XSCALER VDD VSS IN OUT VREF INREF HOLD INJ RAMP BOOSTP BOOSTN MFG IREFP IREFN bias_scaler
+XAMP VDD VSS IN INREF OUT VREF MFG BOOSTP BOOSTN BOOSTB IREFP IREFN csa
+XSCALER VDD VSS IN OUT VREF INREF HOLD INJ RAMP BOOSTP BOOSTN BOOSTB MFG IREFP IREFN bias_scaler
 XPZ VSS OUT X MFG pole_zero
 XINJ VDD VSS IN VSTEP INJ IREFP RAMP test_injector
 
