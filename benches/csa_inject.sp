@@ -25,10 +25,13 @@ RHOLD holds hold 1k
 * detector without charge
 CDET in 0 2p
 
-* shaper input stand-in: holds X at VREF
-VX x 0 1.0
+* shaper input stand-in: holds X at the reference gate of the input pair, as the shaper does,
+* and loads that gate with the shaper's regulator input
+EX xs 0 inref 0 1
+VX x xs 0
+CXREF inref 0 40f
 
-XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
+XDUT vdd 0 in vref vstep inj hold out x inref irefp irefn csa_core
 
 .tran 2n 30u
 .save v(out) v(in) i(vsup) i(vx) v(xdut.xinj.plate)

@@ -22,8 +22,11 @@ RHOLD holds hold 1k
 * detector
 CDET in 0 2p
 
-* shaper input stand-in: holds X at VREF
-VX x 0 1.0
+* shaper input stand-in: holds X at the reference gate of the input pair, as the shaper does,
+* and loads that gate with the shaper's regulator input
+EX xs 0 inref 0 1
+VX x xs 0
+CXREF inref 0 40f
 
 * AC test currents into IN and OUT
 * The loop is measured by two current injections. With the drive at IN, v(out)/v(in) is
@@ -32,7 +35,7 @@ VX x 0 1.0
 IINI 0 in dc 0 ac 1
 IINO 0 out dc 0 ac 0
 
-XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
+XDUT vdd 0 in vref vstep inj hold out x inref irefp irefn csa_core
 
 .control
 * quiescent bias

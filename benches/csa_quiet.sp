@@ -27,10 +27,13 @@ IDET in 0 pwl(0 0 6u 0 6.001u 0.16u 6.005u 0.16u 6.006u 0
 + 16u 0 16.001u 4u 16.005u 4u 16.006u 0
 + 26u 0 26.001u 32u 26.005u 32u 26.006u 0)
 
-* shaper input stand-in: holds X at VREF
-VX x 0 1.0
+* shaper input stand-in: holds X at the reference gate of the input pair, as the shaper does,
+* and loads that gate with the shaper's regulator input
+EX xs 0 inref 0 1
+VX x xs 0
+CXREF inref 0 40f
 
-XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
+XDUT vdd 0 in vref vstep inj hold out x inref irefp irefn csa_core
 
 .control
 save i(vsup) v(out) v(in)

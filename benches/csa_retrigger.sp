@@ -31,13 +31,16 @@ IDET in 0 pwl(0 0 2u 0 2.001u 0.16u 2.005u 0.16u 2.006u 0
 + 32.9u 0 32.901u 32u 32.905u 32u 32.906u 0
 + 47u 0 47.001u 32u 47.005u 32u 47.006u 0)
 
-* shaper input stand-in: holds X at VREF
-VX x 0 1.0
+* shaper input stand-in: holds X at the reference gate of the input pair, as the shaper does,
+* and loads that gate with the shaper's regulator input
+EX xs 0 inref 0 1
+VX x xs 0
+CXREF inref 0 40f
 
-XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
+XDUT vdd 0 in vref vstep inj hold out x inref irefp irefn csa_core
 
 .tran 2n 50u
-.save v(out) v(in) i(vsup) i(vx)
+.save v(out) v(in) i(vsup) i(vx) v(xdut.boostp) v(xdut.boostn) v(xdut.xscaler.decay) v(xdut.xscaler.det2) v(xdut.xscaler.fasti) v(xdut.xscaler.ft) v(xdut.xscaler.lock) v(xdut.xscaler.timer)
 
 * OUT step of each 160 fC event from the level just before it
 .meas tran before_300 find v(out) at=2.3u

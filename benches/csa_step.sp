@@ -27,10 +27,13 @@ IDET in 0 pwl(0 0 2u 0 2.001u 0.16u 2.005u 0.16u 2.006u 0
 + 8u 0 8.001u 1.6u 8.005u 1.6u 8.006u 0
 + 14u 0 14.001u 32u 14.005u 32u 14.006u 0)
 
-* shaper input stand-in: holds X at VREF
-VX x 0 1.0
+* shaper input stand-in: holds X at the reference gate of the input pair, as the shaper does,
+* and loads that gate with the shaper's regulator input
+EX xs 0 inref 0 1
+VX x xs 0
+CXREF inref 0 40f
 
-XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
+XDUT vdd 0 in vref vstep inj hold out x inref irefp irefn csa_core
 
 .tran 2n 20u
 .meas tran base1 avg v(out) from=1.8u to=2u

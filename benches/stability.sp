@@ -31,8 +31,8 @@ cdet in 0 2p
 * the input gate; with the drive at OUT, v(in)/v(out) is the feedback divider.
 iac_in 0 in dc 0 ac 1
 iac_out 0 out dc 0 ac 0
-xcore vdd 0 in vref_core vstep_core inject_core hold out x_core csa_p csa_n csa_core
-xshaper_core vdd 0 x_core vref_core vbase_core shape_core shp_p1 shp_n1 shaper
+xcore vdd 0 in vref_core vstep_core inject_core hold out x_core inref_core csa_p csa_n csa_core
+xshaper_core vdd 0 x_core inref_core vbase_core shape_core shp_p1 shp_n1 shaper
 cshape_core shape_core 0 30f
 
 * shaper loops, with the pole-zero capacitance on X

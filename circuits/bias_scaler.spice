@@ -51,7 +51,7 @@ XMPF FASTI LOCK FASTP VDD sg13_hv_pmos w=1u l=0.5u ng=1
 * path would take that for an event. The OUT path still retriggers during the decay.
 XMLP LOCK TIMER VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1     $ strong pull-up: LOCK falls only near the top of the refill
 XMLN LOCK TIMER VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1     $ weak
-XMTI TIMER FASTI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1   $ empties the timer like MN1
+XMTI TIMER FASTI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1   $ half of MFT2, so FT trips before LOCK ends the pulse
 
 * lockout timer
 * Every rise of DET2 or of the IN path empties the timer node, which then refills at a fixed
@@ -75,12 +75,12 @@ XMQD DET2 QUIET VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1     $ outruns the 400 nA o
 * A short one-shot: every rise of DET2 or of the IN path empties FT, which refills in about
 * 0.2 us. FIRE then charges CD to VDD, so even a few-ns trigger gives a full boost.
 XMFT1 FT DET2 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1      $ empties FT within a few ns
-XMFT2 FT FASTI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMFT2 FT FASTI VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1     $ wide: the IN path pulse ends as soon as LOCK rises
 XMFT3 FT HOLD VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1    $ HOLD keeps the one-shot fired
 XMFTP FT VBP VDD VDD sg13_hv_pmos w=2u l=4u ng=1         $ 1x reference: 0.25 uA refill
-XCFT FT VSS cap_cmim w=5u l=5u                           $ 40 fF: about 0.2 us of fire
-XMFN FIRE FT VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
-XMFP FIRE FT VDD VDD sg13_hv_pmos w=0.3u l=1u ng=1
+XCFT FT VSS cap_cmim w=3.6u l=3.6u                       $ 20 fF: about 0.15 us of fire
+XMFN FIRE FT VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1       $ weak pull-down: FIRE trips as soon as FT leaves VDD by about 1 V
+XMFP FIRE FT VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMFBN FIREB FIRE VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1   $ drives the charge switch
 XMFBP FIREB FIRE VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMCH DECAY FIREB VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2    $ charges CD to VDD within a few ns
@@ -132,12 +132,10 @@ XMRR5 RR5 MFG RR4 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 XMRR6 RR6 MFG RR5 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 XMRR7 RR7 MFG RR6 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 XMRR8 INREF MFG RR7 VSS sg13_hv_nmos w=0.3u l=10u ng=1
-XCCI IN BOOSTP cap_cmim w=3.8u l=3.8u                       $ 23 fF: cancels the common-source kick on IN
-XCCR INREF BOOSTP cap_cmim w=3.8u l=3.8u                     $ same on the reference gate
-XCREF1 INREF VSS cap_cmim w=19.5u l=19.5u                $ four 570 fF cells: IN with its 2 pF detector
-XCREF2 INREF VSS cap_cmim w=19.5u l=19.5u
-XCREF3 INREF VSS cap_cmim w=19.5u l=19.5u
-XCREF4 INREF VSS cap_cmim w=19.5u l=19.5u
+XCREF1 INREF VSS cap_cmim w=17.8u l=17.8u                $ four 475 fF cells: trimmed so the boost kick on IN is common mode
+XCREF2 INREF VSS cap_cmim w=17.8u l=17.8u
+XCREF3 INREF VSS cap_cmim w=17.8u l=17.8u
+XCREF4 INREF VSS cap_cmim w=17.8u l=17.8u
 
 * wire load estimates
 CWEDGE EDGE VSS 2f

@@ -5,8 +5,10 @@
 xbias VDD VSS IBIAS csa_p csa_n shp_p shp_n pkh_p pkh_n dsc_p dsc_n bias
 
 * front end
-xcore VDD VSS IN VREF VSTEP inject_hv HOLD out x csa_p csa_n csa_core
-xshaper VDD VSS x VREF VBASE shape shp_p shp_n shaper
+* X follows the reference gate of the input pair, so the pole-zero network sees what Cf and
+* Mf see when the boost moves the common mode of IN
+xcore VDD VSS IN VREF VSTEP inject_hv HOLD out x inref csa_p csa_n csa_core
+xshaper VDD VSS x inref VBASE shape shp_p shp_n shaper
 xpeak VDD VSS shape reset_hv PEAK pkh_p pkh_n peak_hold
 xdisc VDD VSS shape VTH hit_hv dsc_p dsc_n discriminator
 

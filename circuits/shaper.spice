@@ -1,6 +1,6 @@
 * Orgion shaper: regulated current buffer into C1 || R1, then a one-sided V-to-I into C2 || R2
 
-.subckt shaper VDD VSS X VREF VBASE SHAPE IREFP IREFN
+.subckt shaper VDD VSS X XREF VBASE SHAPE IREFP IREFN
 
 * bias references
 xmprf IREFP IREFP VDD VDD sg13_hv_pmos w=1u l=20u ng=1    $ L 20u: strong inversion, so the 0.4 uA X bias adds little noise
@@ -18,13 +18,13 @@ xmfnb NFA VDD NFB VSS sg13_hv_nmos w=0.5u l=100u ng=1
 xmfnc NFB VDD NSK VSS sg13_hv_nmos w=0.5u l=100u ng=1
 xcnsk NSK VSS cap_cmim w=36u l=36u                        $ about 2 pF, plus the sink gate
 
-* current buffer holding X at VREF
+* current buffer holding X at XREF
 xmpbx X PBX VDD VDD sg13_hv_pmos w=4u l=20u ng=4        $ 4 units: 0.4 uA sets the buffer gm at rest
 xmbuf V1 GBUF X X sg13_hv_pmos w=20u l=0.5u ng=2          $ wide: weak inversion up to about 10 uA, so X rises little on a pulse
 * The buffer sits in its own n-well tied to X, because with the bulk at VDD its threshold would push GBUF below VSS.
 
 * buffer regulator
-* The loop only has to hold X at VREF against leakage and offsets, so it crosses over near 20 kHz.
+* The loop only has to hold X at XREF against leakage and offsets, so it crosses over near 20 kHz.
 * A faster loop rings against the X pole inside the shaping window and pumps charge into V1, more
 * for small events than for large ones, because the buffer compresses the large ones.
 xmrta RTAIL IREFP RTS1 VDD sg13_hv_pmos w=1u l=20u ng=1   $ five unit lengths in series: about 20 nA tail
@@ -33,7 +33,7 @@ xmrtc RTS2 IREFP RTS3 VDD sg13_hv_pmos w=1u l=20u ng=1
 xmrtd RTS3 IREFP RTS4 VDD sg13_hv_pmos w=1u l=20u ng=1
 xmrte RTS4 IREFP VDD VDD sg13_hv_pmos w=1u l=20u ng=1
 xmrx GBUF X RTAIL VDD sg13_hv_pmos w=8u l=4u ng=2         $ 32 um2: offset, X sets the Mpz current, and low 1/f
-xmrr RDR VREF RTAIL VDD sg13_hv_pmos w=8u l=4u ng=2       $ matched to the X side
+xmrr RDR XREF RTAIL VDD sg13_hv_pmos w=8u l=4u ng=2       $ matched to the X side
 xmrld RDR RDR VSS VSS sg13_hv_nmos w=2u l=8u ng=1         $ mirror load diode, 16 um2 for 1/f
 xmrmr GBUF RDR VSS VSS sg13_hv_nmos w=2u l=8u ng=1        $ mirror load output, drives GBUF
 xcg GBUF VSS cap_cmim w=36u l=36u                         $ about 2 pF dominant pole: the regulator noise reaching X falls with its bandwidth
