@@ -37,6 +37,9 @@ XDUT vdd 0 in vref vstep inj hold out x inref irefp irefn csa_core
 
 .control
 save i(vsup) v(out) v(in)
+* A failed operating point would fall back to a short pseudo-transient and leave INREF and the
+* edge detector settling into the first window, so the start is a 60 us transient.
+optran 1 1 1 100n 60u 0
 tran 2n 38u
 write csa_quiet.raw i(vsup) v(out) v(in)
 
