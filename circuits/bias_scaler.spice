@@ -79,18 +79,18 @@ XMFT2 FT FASTI VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1     $ wide: the IN path pul
 XMFT3 FT HOLD VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1    $ HOLD keeps the one-shot fired
 XMFTP FT VBP VDD VDD sg13_hv_pmos w=2u l=4u ng=1         $ 1x reference: 0.25 uA refill
 XCFT FT VSS cap_cmim w=3.6u l=3.6u                       $ 20 fF: about 0.15 us of fire
-XMFN FIRE FT VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1       $ weak pull-down: FIRE trips as soon as FT leaves VDD by about 1 V
-XMFP FIRE FT VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
-XMFBN FIREB FIRE VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1   $ drives the charge switch
-XMFBP FIREB FIRE VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMFN FIRE FT VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1       $ long: FIRE trips as soon as FT leaves VDD by about 1 V, and the slow refill draws a few uA at most
+XMFP FIRE FT VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XMFBN FIREB FIRE VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1   $ small: drives only the charge switch gate, little crossover current
+XMFBP FIREB FIRE VDD VDD sg13_hv_pmos w=0.6u l=1u ng=1
 XMCH DECAY FIREB VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2    $ charges CD to VDD within a few ns
 
 * decay
-* The boost follows DECAY, which falls with the time constant of CD and RD once the fire
-* inputs are low. MVI cuts off a threshold above VSS, so the boost itself falls to 1/e in
-* about 0.7 of that time constant.
+* The boost follows DECAY, which falls with the time constant of CD and RD once the one-shot
+* ends. MVI's gate-source voltage shrinks with its current, so SVI, and with it the boost,
+* falls with about the same time constant.
 XCD DECAY VSS cap_cmim w=25.6u l=25.6u                    $ 1 pF
-XRD DECAY VSS VSS rppd w=0.5u l=46u b=61                  $ about 1.45 MOhm: 1.45 us with CD
+XRD DECAY VSS VSS rppd w=0.5u l=46u b=45                  $ about 1.1 MOhm: 1.1 us with CD
 XMVI BOOSTP DECAY SVI VSS sg13_hv_nmos w=8u l=1u ng=2     $ V-to-I: about 20 uA into MBD with DECAY at VDD
 XRVI SVI VSS VSS rppd w=1u l=30u b=15                     $ about 120 kOhm: sets the peak boost
 XMBD BOOSTP BOOSTP VDD VDD sg13_hv_pmos w=40u l=0.5u ng=20 $ 1/5.7 of MTB
