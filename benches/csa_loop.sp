@@ -49,7 +49,7 @@ let loop_mag = mag(loop)
 let loop_ph = 180/pi*cph(loop)
 meas ac f_unity when loop_mag=1 fall=1
 meas ac ph_unity find loop_ph at=f_unity
-let csa_pm = 180 + ph_unity
+let csa_pm = 180 + ph_unity - 360*ceil(ph_unity/360)
 echo "csa_pm_deg = $&csa_pm"
 echo "csa_unity_hz = $&f_unity"
 
@@ -67,7 +67,7 @@ let loop_mag = mag(loop)
 let loop_ph = 180/pi*cph(loop)
 meas ac f_unity when loop_mag=1 fall=1
 meas ac ph_unity find loop_ph at=f_unity
-let boost_pm = 180 + ph_unity
+let boost_pm = 180 + ph_unity - 360*ceil(ph_unity/360)
 echo "csa_boost_pm_deg = $&boost_pm"
 echo "csa_boost_unity_hz = $&f_unity"
 .endc

@@ -127,7 +127,9 @@ foreach il 1u 5u 17u
 end
 echo "peak_pm_deg = $peak_worst"
 
-* CSA at rest, then with the boost held on through HOLD
+* CSA at rest, then with the boost held on through HOLD. The boosted loop phase climbs through
+* +180 deg near 400 kHz, where the loop gain is about 200, because the shaper's regulator couples X
+* back onto the reference gate, so the margin is wrapped into -180..180 as for the shaper loops.
 alterparam iload = 1u
 alterparam vshape = 1.2
 reset
@@ -150,7 +152,7 @@ foreach hold 0 $supply_volts
   let loop_ph = 180/pi*cph(loop)
   meas ac f_unity when loop_mag=1 fall=1
   meas ac ph_unity find loop_ph at=f_unity
-  let pm = 180 + ph_unity
+  let pm = 180 + ph_unity - 360*ceil(ph_unity/360)
   if $hold = 0
     echo "csa_pm_deg = $&pm"
     echo "csa_unity_hz = $&f_unity"
