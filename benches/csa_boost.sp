@@ -58,4 +58,11 @@ XDUT vdd 0 in vref vstep inj hold out x inref irefp irefn csa_core
 .meas tran branch_least_ua param='min(branch1_min,branch2_min)*1e6'
 .meas tran supply_held avg i(vsup) from=5.5u to=5.9u
 .meas tran held_supply_ua param='-supply_held*1e6'
+
+* A failed operating point would fall back to a short pseudo-transient and leave INREF settling
+* through the record, so the start is a 60 us transient.
+.control
+optran 1 1 1 100n 60u 0
+run
+.endc
 .end

@@ -37,6 +37,8 @@ XDUT vdd 0 in vref vstep inj hold out x inref irefp irefn csa_core
 
 .control
 save v(out) v(in) i(vsup) i(vx) @n.xdut.xamp.xmtb.nsg13_hv_pmos[ids]
+* settled start, as in the quiet testbench
+optran 1 1 1 100n 60u 0
 tran 2n 20u
 
 * OUT step of each event
