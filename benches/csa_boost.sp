@@ -32,37 +32,43 @@ CXREF inref 0 40f
 
 XDUT vdd 0 in vref vstep inj hold out x inref irefp irefn csa_core
 
-.tran 2n 10u
-.save v(out) v(in) i(vsup) i(vx) v(inref) v(xdut.boostp) v(xdut.boostn)
+.control
+save v(out) v(in) i(vsup) i(vx) v(inref) v(xdut.boostp) v(xdut.boostn)
 + @n.xdut.xamp.xmc1.nsg13_hv_nmos[ids] @n.xdut.xamp.xmc2.nsg13_hv_nmos[ids]
-
-* residual charge through CF (OUT - IN) once the held boost has settled
-.meas tran diff_before avg par('v(out)-v(in)') from=1.5u to=2u
-.meas tran diff_held avg par('v(out)-v(in)') from=5.5u to=5.9u
-.meas tran boost_residual_fc param='abs(diff_held-diff_before)*200e-15*1e15'
-
-* shift of IN, and the charge into X over the first 0.5 us of the boost, referred to IN as X/2
-.meas tran out_low min v(out) from=2u to=2.5u
-.meas tran onset_glitch_mv param='(out_low-out_before)*1e3'
-.meas tran out_before avg v(out) from=1.5u to=2u
-.meas tran in_before avg v(in) from=1.5u to=2u
-.meas tran in_held avg v(in) from=2.3u to=5.9u
-.meas tran in_shift_mv param='(in_held-in_before)*1e3'
-.meas tran ix0 avg i(vx) from=1.5u to=2u
-.meas tran qx integ i(vx) from=2u to=2.5u
-.meas tran x_residual_fc param='abs(qx-ix0*0.5e-6)/2*1e15'
-
-* least folding-branch current while boosted
-.meas tran branch1_min min @n.xdut.xamp.xmc1.nsg13_hv_nmos[ids] from=2.5u to=5.9u
-.meas tran branch2_min min @n.xdut.xamp.xmc2.nsg13_hv_nmos[ids] from=2.5u to=5.9u
-.meas tran branch_least_ua param='min(branch1_min,branch2_min)*1e6'
-.meas tran supply_held avg i(vsup) from=5.5u to=5.9u
-.meas tran held_supply_ua param='-supply_held*1e6'
-
 * A failed operating point would fall back to a short pseudo-transient and leave INREF settling
 * through the record, so the start is a 60 us transient.
-.control
 optran 1 1 1 100n 60u 0
-run
+tran 2n 10u
+
+* residual charge through CF (OUT - IN) once the held boost has settled
+meas tran out_before avg v(out) from=1.5u to=2u
+meas tran in_before avg v(in) from=1.5u to=2u
+meas tran out_late avg v(out) from=5.5u to=5.9u
+meas tran in_late avg v(in) from=5.5u to=5.9u
+let boost_residual_fc = abs((out_late - in_late) - (out_before - in_before))*200e-15*1e15
+echo "boost_residual_fc = $&boost_residual_fc"
+
+* onset glitch on OUT and shift of IN while boosted
+meas tran out_low min v(out) from=2u to=2.5u
+meas tran in_held avg v(in) from=2.3u to=5.9u
+let onset_glitch_mv = (out_low - out_before)*1e3
+let in_shift_mv = (in_held - in_before)*1e3
+echo "onset_glitch_mv = $&onset_glitch_mv"
+echo "in_shift_mv = $&in_shift_mv"
+
+* charge into X over the first 0.5 us of the boost, referred to IN as X/2
+meas tran ix0 avg i(vx) from=1.5u to=2u
+meas tran qx integ i(vx) from=2u to=2.5u
+let x_residual_fc = abs(qx - ix0*0.5e-6)/2*1e15
+echo "x_residual_fc = $&x_residual_fc"
+
+* least folding-branch current and supply while boosted
+meas tran branch1_min min @n.xdut.xamp.xmc1.nsg13_hv_nmos[ids] from=2.5u to=5.9u
+meas tran branch2_min min @n.xdut.xamp.xmc2.nsg13_hv_nmos[ids] from=2.5u to=5.9u
+let branch_least_ua = min(branch1_min, branch2_min)*1e6
+echo "branch_least_ua = $&branch_least_ua"
+meas tran supply_held avg i(vsup) from=5.5u to=5.9u
+let held_supply_ua = -supply_held*1e6
+echo "held_supply_ua = $&held_supply_ua"
 .endc
 .end

@@ -73,7 +73,7 @@ XMQD DET2 QUIET VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1     $ outruns the 400 nA o
 
 * fire
 * A short one-shot: every rise of DET2 or of the IN path empties FT, which refills in about
-* 0.2 us. FIRE then charges CD to VDD, so even a few-ns trigger gives a full boost.
+* 0.15 us, and FIRE holds CD at VDD meanwhile, so even a few-ns trigger gives a full boost.
 XMFT1 FT DET2 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1      $ empties FT within a few ns
 XMFT2 FT FASTI VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1     $ wide: the IN path pulse ends as soon as LOCK rises
 XMFT3 FT HOLD VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1    $ HOLD keeps the one-shot fired
@@ -95,12 +95,6 @@ XMVI BOOSTP DECAY SVI VSS sg13_hv_nmos w=8u l=1u ng=2     $ V-to-I: about 20 uA 
 XRVI SVI VSS VSS rppd w=1u l=30u b=15                     $ about 120 kOhm: sets the peak boost
 XMBD BOOSTP BOOSTP VDD VDD sg13_hv_pmos w=40u l=0.5u ng=20 $ 1/5.7 of MTB
 
-* onset kicks
-* BOOSTN only follows BOOSTP through MBS, so the tail boost would lead the sinks and lift the
-* common source. DECAY's rising edge therefore kicks both gates to about their boosted levels
-* within a few ns, BOOSTN through XCK and BOOSTP through the charge that XCS draws through MVI.
-XCS SVI VSS cap_cmim w=8.1u l=8.1u                        $ 100 fF
-XCK DECAY BOOSTN cap_cmim w=8.1u l=8.1u                   $ 100 fF
 
 * sink boost
 XMBS BOOSTN BOOSTP VDD VDD sg13_hv_pmos w=36u l=0.5u ng=12 $ 0.9x MBD: 15 uA peak, one sink boost unit

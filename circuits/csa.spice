@@ -7,7 +7,8 @@ XMNR IREFN IREFN VSS VSS sg13_hv_nmos w=2u l=4u ng=1       $ L 4u: matches the f
 
 * tail
 XMT CS IREFP VDD VDD sg13_hv_pmos w=48u l=4u ng=24       $ 24x reference: 6 uA tail
-XMTB CS BOOSTP VDD VDD sg13_hv_pmos w=228u l=0.5u ng=114 $ 28.5x boost clamp: 114 uA peak
+XRTB BOOSTP BOOSTT VDD rppd w=1u l=25u b=3                    $ about 25 kOhm: with the MTB gate, delays the tail boost to the pace of BOOSTN
+XMTB CS BOOSTT VDD VDD sg13_hv_pmos w=228u l=0.5u ng=114 $ 28.5x boost clamp: 114 uA peak
 
 * input pair
 * Each side is four unit devices, drawn interleaved. Wide and short for the boosted gm: at the
