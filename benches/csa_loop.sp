@@ -22,8 +22,11 @@ RHOLD holds hold 1k
 * detector
 CDET in 0 2p
 
-* shaper input stand-in: holds X at VREF
-VX x 0 1.0
+* shaper input stand-in: holds X at the reference gate of the input pair, as the shaper does,
+* and loads that gate with the shaper's regulator input
+EX xs 0 inref 0 1
+VX x xs 0
+CXREF inref 0 40f
 
 * AC test currents into IN and OUT
 * The loop is measured by two current injections. With the drive at IN, v(out)/v(in) is
@@ -32,7 +35,7 @@ VX x 0 1.0
 IINI 0 in dc 0 ac 1
 IINO 0 out dc 0 ac 0
 
-XDUT vdd 0 in vref vstep inj hold out x irefp irefn csa_core
+XDUT vdd 0 in vref vstep inj hold out x inref irefp irefn csa_core
 
 .control
 * quiescent bias
@@ -46,7 +49,7 @@ let loop_mag = mag(loop)
 let loop_ph = 180/pi*cph(loop)
 meas ac f_unity when loop_mag=1 fall=1
 meas ac ph_unity find loop_ph at=f_unity
-let csa_pm = 180 + ph_unity
+let csa_pm = 180 + ph_unity - 360*ceil(ph_unity/360)
 echo "csa_pm_deg = $&csa_pm"
 echo "csa_unity_hz = $&f_unity"
 
@@ -64,7 +67,7 @@ let loop_mag = mag(loop)
 let loop_ph = 180/pi*cph(loop)
 meas ac f_unity when loop_mag=1 fall=1
 meas ac ph_unity find loop_ph at=f_unity
-let boost_pm = 180 + ph_unity
+let boost_pm = 180 + ph_unity - 360*ceil(ph_unity/360)
 echo "csa_boost_pm_deg = $&boost_pm"
 echo "csa_boost_unity_hz = $&f_unity"
 .endc

@@ -31,8 +31,8 @@ cdet in 0 2p
 * the input gate; with the drive at OUT, v(in)/v(out) is the feedback divider.
 iac_in 0 in dc 0 ac 1
 iac_out 0 out dc 0 ac 0
-xcore vdd 0 in vref_core vstep_core inject_core hold out x_core csa_p csa_n csa_core
-xshaper_core vdd 0 x_core vref_core vbase_core shape_core shp_p1 shp_n1 shaper
+xcore vdd 0 in vref_core vstep_core inject_core hold out x_core inref_core csa_p csa_n csa_core
+xshaper_core vdd 0 x_core inref_core vbase_core shape_core shp_p1 shp_n1 shaper
 cshape_core shape_core 0 30f
 
 * shaper loops, with the pole-zero capacitance on X
@@ -149,7 +149,9 @@ else
   echo "peak_pm_deg = $peak_worst"
 end
 
-* CSA at rest, then with the boost held on through HOLD
+* CSA at rest, then with the boost held on through HOLD. The boosted loop phase climbs through
+* +180 deg near 400 kHz, where the loop gain is about 200, because the shaper's regulator couples X
+* back onto the reference gate, so the margin is wrapped into -180..180 as for the shaper loops.
 alterparam iload = 1u
 alterparam vshape = 1.2
 reset
@@ -172,7 +174,7 @@ foreach hold 0 $supply_volts
   let loop_ph = 180/pi*cph(loop)
   meas ac f_unity when loop_mag=1 fall=1
   meas ac ph_unity find loop_ph at=f_unity
-  let pm = 180 + ph_unity
+  let pm = 180 + ph_unity - 360*ceil(ph_unity/360)
   if $hold = 0
     echo "csa_pm_deg = $&pm"
     echo "csa_unity_hz = $&f_unity"
