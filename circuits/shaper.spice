@@ -63,8 +63,8 @@ xmfsrc FDRN PBX VDD VDD sg13_hv_pmos w=6u l=20u ng=6     $ 6 units of the X bias
 xmfd FDRN FDRN VDD VDD sg13_hv_pmos w=8u l=2u ng=8        $ diode, 0.2 uA at rest, 5 uA at full scale; L 2u keeps the FDRN pole fast
 xmfo SHAPE FDRN VDD VDD sg13_hv_pmos w=8u l=2u ng=8       $ 8 units: 5.7 uA peak; 1:1 makes up the charge that X keeps while it rises
 xmsk SHAPE NSK VSS VSS sg13_hv_nmos w=2u l=48u ng=2       $ 2 units: cancels the 0.2 uA rest current of the output mirror, L 48u for low gm
-xr2 SHAPE VBASE VSS rppd w=0.5u l=46u b=44                $ about 1.1 MOhm: sets the gain with Rdeg and the mirror
-xc2 SHAPE VBASE cap_cmim w=6.1u l=6.1u                    $ 57 fF: with the SHAPE parasitics and loads, tau 130 ns with R2
+xr2 SHAPE VBASE VSS rppd w=0.5u l=43.5u b=42              $ about 1.05 MOhm: sets the gain with Rdeg and the mirror, centred for the faster boosted CSA
+xc2 SHAPE VBASE cap_cmim w=6.3u l=6.3u                    $ 61 fF: with the SHAPE parasitics and loads, tau 130 ns with R2
 
 * wire load estimates
 cwx X VSS 5f
