@@ -5,10 +5,13 @@ battery-powered solid-state neutron detector. It takes 0.8 to 160 fC from a DC-c
 8 mV/fC above its baseline for the chip's SAR converter, raises a hit for the microcontroller, and can test
 itself with an on-chip injection. It runs from 3.0 to 3.6 V and -20 to 85 C.
 
-The front end scales its own bias: an AC-coupled edge detector on the preamplifier output adds about 19 times
-the quiescent tail current to the input pair on every rising edge, and the extra current decays over about
-1 us. The preamplifier therefore idles at low current for noise and power, and still follows a 160 fC capture
-event without slewing.
+The front end scales its own bias: an edge detector on the preamplifier output (and a faster one on IN) fires
+a 0.15 us one-shot that charges an RC node, and the tail, folding sinks and branch sources of the input pair
+follow that node through degenerated unit devices. The boost adds about 19 times the quiescent tail current and
+decays with the RC time constant, about 1 us at every corner. The preamplifier therefore idles at low current
+for noise and power, and still follows a 160 fC capture event without slewing. The boost devices are
+degenerated and built from matched units, and the shaper holds X at the input pair's reference gate rather than
+at VREF, so the boost carries little charge of its own into the signal path.
 
 ## Block diagram
 
@@ -46,32 +49,42 @@ held peak, INL, ENC) that the benches call.
 
 ## Results
 
-The figures below are from `signoff run signoff/orgion.toml` on the transistor schematics (no layout is drawn
-yet), at the typical corner. `doc/results.md` holds every row of that run at all three corners, and every row
-that misses stands on `signoff/pending` with its reason. This is a first cut: the channel works end to end at
-typical, but most binding rows still miss.
+The figures below are from one `signoff run signoff/orgion.toml` on the transistor schematics (no layout is
+drawn yet) of commit e834a2c plus the pending list, at typical / slow_cold / fast_hot. `doc/results.md` holds
+every row of that run, and every row that misses stands on `signoff/pending` with its reason.
 
-| Row (limit) | Typical | Run | Status |
+The channel decks now start settled and take every height against the rest baseline, and they refuse a record
+where PEAK before an event is more than 1 mV from it. At present PEAK sits 1 to 3 mV from the rest baseline
+before the second event of the gain, linearity, leakage and testpulse records, so those rows give no value.
+The cause is shared: SHAPE is still about 1.3 mV low a few microseconds after an event while the boost's last
+microamps decay, and the peak-hold reset stops at its own balance point rather than at the tracking loop's
+cut-off. Outside signoff, the gain deck read without that check gives a slope of 8.12 mV/fC and a pedestal of
+-0.01 fC at typical.
+
+| Row (limit) | Figure | Run | Status |
 |---|---|---|---|
-| Held-peak gain (7.6 to 8.4 mV/fC) | 7.89 mV/fC | gain, typical | met |
-| Self-test count error with 100 nA of leakage (0) | 0 of 4 | system, typical | met at typical; missed at fast_hot, no result at slow_cold |
-| INL, 0.8 to 160 fC (2 % FS) | 3.41 % FS | linearity, typical | missed |
-| ENC, 2 pF, no leakage (1000 e) | 1164 e | noise, typical | missed |
-| Gain change with 100 nA of leakage (2 %) | 409 % at 0.8 fC, 6 % at 20 fC, 0.2 % at 160 fC | leakage, typical | missed |
-| 400 kHz train, held peak against a lone event (2 % FS) | 8.4 % FS | rate, typical | missed |
-| 400 kHz train, baseline against a lone event (2 % FS) | 16.4 % FS | rate, typical | missed |
-| Test injection against external charge (3 %) | 0.30 % | testpulse, typical | met at every corner |
-| Gain spread, sigma over mean of 30 mismatch samples (0.0167) | 0.33 | gain, typical with mismatch | missed |
-| Quiescent power (50 uW) | 46.3 uW | quiescent, typical | met |
-| CSA phase margin at rest / boosted (45 deg) | 84.3 / 86.2 deg | stability, typical | met at every corner |
-| Shaper loops, worst phase margin (45 deg) | 60.7 deg | stability, typical | met at every corner |
-| Peak hold in tracking, phase margin (45 deg) | 39.6 deg | stability, typical | missed |
-| Power-up to a settled channel (100 us) | 130.8 us | powerup, typical | missed; 118.9 us at fast_hot, and at slow_cold the channel never settles |
+| Boost residual, first 0.5 us of a forced boost (0.3 fC) | 0.008 / 0.54 / 1.24 fC | csa_boost, three corners | missed at slow_cold and fast_hot |
+| Boost decay time (0.7 to 1.5 us) | 0.93 / 1.08 / 0.80 us | csa_step, three corners | met |
+| Boosts with no event, 10 mismatch samples (0) | 0 | csa_quiet, typical samples | met |
+| Retrigger on a late boost onset (2 %) | 0.31 / 3.14 / 1.54 % | csa_retrigger, three corners | missed at slow_cold |
+| 400 kHz train, held peak against a lone event (2 % FS) | 1.13 / 0.57 / 4.87 % FS | rate, three corners | missed at fast_hot |
+| 400 kHz train, baseline against a lone event (2 % FS) | 0.50 / 1.07 / 0.17 % FS | rate, three corners | met |
+| Peak-hold reset, PEAK less SHAPE after 0.5 us (1 mV) | 2.46 / 7.95 / 1.55 mV | peak_reset, three corners | missed |
+| Peak-hold drift after release (1 mV) | 1.83 / 1.93 / 8.97 mV | peak_reset, three corners | missed |
+| 8 fC after full scale and a 0.5 us reset (8 mV) | 2.28 / 1.62 / 7.19 mV | peak_reset, three corners | met |
+| ENC, 2 pF, no leakage (1000 e) | 1210 e | noise, typical | missed |
+| Quiescent power (50 uW) | 48.4 uW | quiescent, typical | met |
+| CSA phase margin at rest / boosted (45 deg) | 83.7 / 74.4 deg at worst | stability, three corners | met |
+| Shaper loops, worst phase margin (45 deg) | 59.9 deg | stability, three corners | met |
+| Peak hold in tracking, phase margin (45 deg) | 36.2 / 39.7 / 30.3 deg | stability, three corners | missed |
+| Power-up to a settled channel (100 us) | 129.6 / 138 / 116.7 us | powerup, three corners | missed |
 | Sequencer reset test, unknown outputs (0) | 0 | logic | met |
 | Sequencer through the stock flow: violations, setup and hold slack | 0, 58.7 ns, 0.117 ns | flow | met |
 
-The Verilog-A model and its agreement row, the logic bench around the model, and the drawn core are not built
-yet; they are on the pending list with every row that misses.
+The ENC figure is now divided by the peak per electron of a pulse recorded with the boost held by HOLD, so no
+boost onset flatters it; the quiescent power now counts the bias current once. The Verilog-A model and its
+agreement row, the logic bench around the model, and the drawn core are not built yet; they are on the pending
+list with every row that misses.
 
 ## Tools
 
