@@ -172,8 +172,12 @@ foreach hold 0 $supply_volts
   let loop = -(v(in)/v(out))*{$amplifier_plot}.gain_amp
   let loop_mag = mag(loop)
   let loop_ph = 180/pi*cph(loop)
+  let f_unity = -1
   meas ac f_unity when loop_mag=1 fall=1
   meas ac ph_unity find loop_ph at=f_unity
+  if f_unity < 0
+    echo "Error: the CSA loop at HOLD=$hold has no unity crossing"
+  end
   let pm = 180 + ph_unity - 360*ceil(ph_unity/360)
   if $hold = 0
     echo "csa_pm_deg = $&pm"

@@ -198,7 +198,8 @@ saved. Each case below was measured on the transistor schematics.
        were taken from PEAK before each event with no check that its reset had finished.
      - high
      - Every channel deck keeps a 200 us transient operating point as the fallback of the DC one (20 us in the
-       self-test deck, whose bridges make it slow). Every channel post prints the boost current and SHAPE's
+       self-test deck, whose bridges make it slow), and the first peak-hold release comes 3 us before the first
+       event. Every channel post prints the boost current and SHAPE's
        drift over the microsecond before the first event and fails above 0.1 uA or 0.1 mV/us. Heights are
        taken against the rest baseline, and a measurement fails when PEAK before an event is more than 1 mV
        from it.
