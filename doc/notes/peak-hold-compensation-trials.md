@@ -42,3 +42,17 @@ The sweep now also charges with 0.15 uA. There the charger's transconductance is
 | cascoded, 0.5 um mirrors, 1 um inputs, Rlead 20 kOhm, 4 um charger | 38.3 / 40.4 / 33.1 | not run |
 
 Margins come from peak_loop, held peaks from a block bench with 0.8, 8, 80 and 160 fC events into the real shaper. The 40 kOhm variant meets the row, but its 60 ns lead delay leaves the held peak 4.1 to 7.3 % below SHAPE's maximum at 80 and 160 fC, so it was not kept. The overshoot at fast_hot, which the netlist before the reset change had as well (+118 mV at 160 fC), comes from the charger running at its limit on the rising edge, after which the OTA has to slew CG back up by about a volt. A clamp that keeps CG from going lower than the limit needs would shorten that recovery and is worth trying next, together with a lead zero that only acts at low charger current.
+
+## Short mirrors with the acquiring reset
+
+With the reset that ends on the tracking loop's cut-off (Peak hold: reset that ends on the tracking loop's cut-off), the OTA's offset drops out of the held height, so a variant that was rejected for its release offset could now be kept if the rest held. We shortened every OTA mirror from 1 um to 0.5 um and kept the widths, which moves the mirror poles up about fourfold. The stability deck with that netlist gave 49.8, 54.2 and 49.3 deg at typical, slow_cold and fast_hot, with the 0.15 uA case no longer the worst.
+
+The peak_reset deck with the same netlist showed why it cannot be kept. The short pull-downs on CG carry far more current at high drain voltage, so CG ends well short of VDD after the acquisition and the charger leaks. PEAK drifts 2.8 to 4.3 mV over 2 us at every pull-down ratio we tried, and the 8 fC event after a reset holds far above SHAPE at fast_hot.
+
+| Pull-down ratio | Drift typ / sc / fh (mV) | 8 fC held error typ / sc / fh (mV) |
+|---|---|---|
+| 0.82 | 2.95 / 2.92 / 4.27 | 12.7 / 5.2 / 21.6 |
+| 0.72 | 2.94 / 2.87 / 4.29 | 6.8 / 5.9 / 18.3 |
+| 0.64 | 2.95 / 2.82 / 4.34 | 1.6 / 14.4 / 16.2 |
+
+These are scratch runs of the two decks with the variant netlist, no mismatch. The netlist keeps its 1 um mirrors, and the margin with the new reset is 35.9, 39.5 and 31.0 deg, again worst in the 0.15 uA case. Short mirrors would need cascoded pull-downs on CG to hold the drift, which the release-offset trials found costly in margin.

@@ -36,4 +36,4 @@ The pair also kicks SHAPE by 1.5 to 3.5 mV at each reset edge, because SHAPE has
 
 ## Next step
 
-The reset should end on the tracking loop's own cut-off rather than on a second amplifier's offset. One way is to switch the transconductor off after about 0.35 us (an RC delay from RESET inside the block) with its balance point a few millivolts below SHAPE, so that the charger acquires the last millivolts from below, exactly as at the top of an event. That needs an OTA whose balance point at cut-off stays within about 0.5 mV over the corners, which the 0.84 trim does not give.
+The reset now stops about 48 mV below SHAPE and lets the tracking loop acquire the baseline from below, as the paragraph above proposed, though without a delay inside the block (Peak hold: reset that ends on the tracking loop's cut-off). The figures above are those of the transconductor described here.
