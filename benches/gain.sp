@@ -1,6 +1,7 @@
 Orgion held-peak gain at 20 and 100 fC
 .include "../circuits/orgion.spice"
 .include "fixture.spice"
+.include "operating_point.spice"
 .param ileak=0
 
 * held 2.5 V threshold keeps HIT quiet

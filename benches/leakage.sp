@@ -1,6 +1,7 @@
 Orgion gain with and without 100 nA of detector leakage
 .include "../circuits/orgion.spice"
 .include "fixture.spice"
+.include "operating_point.spice"
 .param ileak=0
 
 vth vth 0 2.9

@@ -1,6 +1,7 @@
 Orgion held-peak linearity from 0.8 to 160 fC
 .include "../circuits/orgion.spice"
 .include "fixture.spice"
+.include "operating_point.spice"
 .param ileak=0
 
 vth vth 0 2.5

@@ -1,6 +1,7 @@
 Orgion ENC with the 2 pF detector and no leakage
 .include "../circuits/orgion.spice"
 .include "fixture.spice"
+.include "operating_point.spice"
 .param ileak=0
 .param vl={vdd_logic}
 

@@ -1,6 +1,7 @@
 Orgion quiescent power from an idle transient
 .include "../circuits/orgion.spice"
 .include "fixture.spice"
+.include "operating_point.spice"
 .param ileak=0
 
 vth vth 0 2.5

@@ -1,6 +1,7 @@
 Orgion 160 fC events: a lone one, then a periodic 400 kHz train
 .include "../circuits/orgion.spice"
 .include "fixture.spice"
+.include "operating_point.spice"
 .param ileak=0
 .param vl={vdd_logic}
 

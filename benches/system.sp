@@ -1,6 +1,7 @@
 Orgion self-test: sequencer through d_cosim, whole channel on transistors, 100 nA of leakage
 .include "../circuits/orgion.spice"
 .include "fixture.spice"
+.include "operating_point.spice"
 .param ileak=100n
 
 * Microcontroller side at 1.2 V, through 1 kOhm with 2 ns edges
@@ -45,13 +46,14 @@ rinject_drive inject_drive inject 1k
 
 .control
 * Should the DC operating point fail, the transient one is kept to 20 us, because the sequencer's bridges
-* make it slow. The post's settle check judges whether the channel rests before the first injection.
+* make it slow. The post's settle check judges whether the channel rests before the sequencer's first peak
+* reset, whose edges kick SHAPE less than a microsecond before the injection.
 optran 1 1 1 100n 20u 0
-save v(vddl) v(xdut.inject_hv) v(vdd) v(hit) v(done) v(pass) v(count3) v(count2) v(count1) v(count0) v(xdut.shape) v(peak) v(vth) @n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids]
+save v(vddl) v(xdut.inject_hv) v(reset) v(vdd) v(hit) v(done) v(pass) v(count3) v(count2) v(count1) v(count0) v(xdut.shape) v(peak) v(vth) @n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids]
 tran 5n 100u 0 10n
 let boost = abs(@n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids])
 settype notype boost
-write system.raw v(vdd) v(xdut.inject_hv) v(xdut.shape) boost v(peak) v(vth)
+write system.raw v(vdd) v(xdut.inject_hv) v(reset) v(xdut.shape) boost v(peak) v(vth)
 
 let n = length(time) - 1
 let threshold = v(vth)[n]

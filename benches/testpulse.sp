@@ -1,6 +1,7 @@
 Orgion test injection against an external charge of the same size
 .include "../circuits/orgion.spice"
 .include "fixture.spice"
+.include "operating_point.spice"
 .param ileak=0
 .param vl={vdd_logic}
 

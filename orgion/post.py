@@ -273,13 +273,21 @@ def quiescent(folder, window=10e-6):
 
 
 def system(folder):
-    """Settle check of the self-test record before the sequencer's first injection; the count is the deck's."""
+    """Settle check of the self-test record before the sequencer's first peak reset; the count is the deck's.
+
+    The sequencer resets the peak hold just before each injection, and the kicks of that reset's edges on SHAPE
+    would fall inside a window that ended at the injection. The window therefore ends where that reset rises.
+    """
     plot = _plot(folder, "system.raw")
-    time, inject = plot["time"], plot["v(xdut.inject_hv)"]
+    time, inject, reset = plot["time"], plot["v(xdut.inject_hv)"], plot["v(reset)"]
     fired = edges(time, inject, 0.5 * float(plot["v(vdd)"][-1]))
     if not len(fired):
         raise MeasurementError("the sequencer fired no injection")
-    boost, drift = settled_start(time, plot["boost"], plot["v(xdut.shape)"], fired[0])
+    resets = edges(time, reset, 0.5 * (reset.max() + reset.min()))
+    resets = resets[resets < fired[0]]
+    if not len(resets):
+        raise MeasurementError("the peak hold is never reset before the first injection")
+    boost, drift = settled_start(time, plot["boost"], plot["v(xdut.shape)"], resets[-1])
     _say("rest_boost_ua", boost * 1e6)
     _say("shape_drift_mv_us", drift)
 

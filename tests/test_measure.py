@@ -608,24 +608,30 @@ def test_post_quiescent_fails_on_a_boost_early_in_the_window(tmp_path):
     assert post.main(["quiescent", str(tmp_path)]) == 1
 
 
-def write_system(folder, first=8e-6, boost=0.0, drift=0.0):
+def write_system(folder, first=8e-6, boost=0.0, drift=0.0, reset=True):
     time = np.linspace(0, 20e-6, 4001)
     inject = np.where(((time >= first) & (time < first + 1e-6)) | ((time >= first + 5e-6) & (time < first + 6e-6)),
                       3.3, 0.0)
     boost_vector = np.where(time >= first, 100e-6, boost)
+
+    # sequencer's peak reset 1 to 0.5 us before each injection, with a 2 mV kick on SHAPE at its release
+    resetting = ((time >= first - 1e-6) & (time < first - 0.5e-6)) if reset else np.zeros_like(time, dtype=bool)
+    kick = np.where((time >= first - 0.5e-6) & (time < first), -2e-3, 0.0)
     record = {"time": time, "v(vdd)": np.full_like(time, 3.3), "v(xdut.inject_hv)": inject,
-              "v(xdut.shape)": cases.BASELINE + drift * time, "boost": boost_vector}
+              "v(reset)": np.where(resetting, 1.2, 0.0), "v(xdut.shape)": cases.BASELINE + drift * time + kick,
+              "boost": boost_vector}
     cases.write_record(folder / "system.raw", record)
 
 
-def test_post_system_settle_before_the_first_injection(tmp_path, capsys):
+def test_post_system_settle_before_the_first_peak_reset(tmp_path, capsys):
     write_system(tmp_path, drift=0.05e3)
     printed = run_post("system", tmp_path, capsys)
     assert float(printed["shape_drift_mv_us"]) == pytest.approx(0.05, rel=1e-3)
     assert float(printed["rest_boost_ua"]) == pytest.approx(0, abs=1e-9)
 
 
-@pytest.mark.parametrize("change", [{"boost": 0.2e-6}, {"drift": 0.2e3}, {"first": 0.5e-6}, {"first": 30e-6}])
+@pytest.mark.parametrize("change", [{"boost": 0.2e-6}, {"drift": 0.2e3}, {"first": 0.5e-6}, {"first": 30e-6},
+                                    {"reset": False}])
 def test_post_system_fails(tmp_path, change):
     write_system(tmp_path, **change)
     assert post.main(["system", str(tmp_path)]) == 1
