@@ -60,10 +60,13 @@ XMC1 OUT VCN FOLD1 VSS sg13_hv_nmos w=10u l=1u ng=2      $ wide: small gate swin
 XMC2 MIR VCN FOLD2 VSS sg13_hv_nmos w=10u l=1u ng=2      $ matches MC1
 
 * cascoded mirror load
-XMP2 MIRT MIRT VDD VDD sg13_hv_pmos w=40u l=1u ng=8      $ wide: weak inversion up to 12 uA keeps OUT headroom
-XMPC2 MIR MIR MIRT VDD sg13_hv_pmos w=40u l=1u ng=8      $ cascode diode sets the output cascode gate
-XMP1 OUTT MIRT VDD VDD sg13_hv_pmos w=40u l=1u ng=8      $ matches MP2
-XMPC1 OUT MIR OUTT VDD sg13_hv_pmos w=40u l=1u ng=8      $ matches MPC2
+* As the boost decays, MIRT and MIR climb by about n Ut per e-fold of the branch current, and only
+* the diode side supplies their gate charge. The output side then runs short, which the loop corrects
+* with a slow offset on IN. Short gates keep that charge, and the SHAPE tail it leaves, small.
+XMP2 MIRT MIRT VDD VDD sg13_hv_pmos w=20u l=0.5u ng=4    $ W/L 40: weak inversion up to 12 uA keeps OUT headroom, 10 um2 of gate
+XMPC2 MIR MIR MIRT VDD sg13_hv_pmos w=20u l=0.5u ng=4    $ cascode diode sets the output cascode gate
+XMP1 OUTT MIRT VDD VDD sg13_hv_pmos w=20u l=0.5u ng=4    $ matches MP2
+XMPC1 OUT MIR OUTT VDD sg13_hv_pmos w=20u l=0.5u ng=4    $ matches MPC2
 
 * branch boost
 * Most of the 14 uA that each branch gains under boost is fed from these sources, so the mirror
