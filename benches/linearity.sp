@@ -9,31 +9,33 @@ vstep vstep 0 0
 vhold hold 0 0
 vinject inject 0 0
 
-* reset high for 1 us every 5 us from 9 us on; one event 1 us after each release
+* reset high for 1 us every 10 us from 14 us on; one event 1 us after each release
 * The first release comes 3 us before the first event, so the settle window before it holds no
 * release kick on SHAPE.
-vreset_source reset_pulse 0 pulse({vdd_logic} 0 5u 2n 2n 4u 5u)
+vreset_source reset_pulse 0 pulse({vdd_logic} 0 5u 2n 2n 9u 10u)
 vreset_early reset_source reset_pulse pwl(0 0 3u 0 3.002u {-vdd_logic} 5u {-vdd_logic} 5.002u 0)
 rreset reset_source reset 100
 
 * 5 ns detector pulses, q = I * 5 ns
+* Events come 10 us apart. After each boost SHAPE sits 1 to 2 mV low for about 5 us, so closer events
+* would be measured on that tail. The rate bench covers events 2.5 us apart.
 idet01 det 0 pulse(0 0.16u  6u 1n 1n 4n 1)
-idet02 det 0 pulse(0 0.24u 11u 1n 1n 4n 1)
-idet03 det 0 pulse(0 0.4u  16u 1n 1n 4n 1)
-idet04 det 0 pulse(0 0.8u  21u 1n 1n 4n 1)
-idet05 det 0 pulse(0 1.6u  26u 1n 1n 4n 1)
-idet06 det 0 pulse(0 4u    31u 1n 1n 4n 1)
-idet07 det 0 pulse(0 8u    36u 1n 1n 4n 1)
-idet08 det 0 pulse(0 16u   41u 1n 1n 4n 1)
-idet09 det 0 pulse(0 24u   46u 1n 1n 4n 1)
-idet10 det 0 pulse(0 32u   51u 1n 1n 4n 1)
+idet02 det 0 pulse(0 0.24u 16u 1n 1n 4n 1)
+idet03 det 0 pulse(0 0.4u  26u 1n 1n 4n 1)
+idet04 det 0 pulse(0 0.8u  36u 1n 1n 4n 1)
+idet05 det 0 pulse(0 1.6u  46u 1n 1n 4n 1)
+idet06 det 0 pulse(0 4u    56u 1n 1n 4n 1)
+idet07 det 0 pulse(0 8u    66u 1n 1n 4n 1)
+idet08 det 0 pulse(0 16u   76u 1n 1n 4n 1)
+idet09 det 0 pulse(0 24u   86u 1n 1n 4n 1)
+idet10 det 0 pulse(0 32u   96u 1n 1n 4n 1)
 
 .control
 * Should the DC operating point fail, a 200 us transient one still settles the reference gate, the X
 * regulator and the bias filters (ngspice takes 10 us by default).
 optran 1 1 1 100n 200u 0
 save v(peak) v(reset) i(vsense) v(xdut.shape) @n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids]
-tran 2n 54u
+tran 2n 104u
 let boost = abs(@n.xdut.xcore.xamp.xmtb.nsg13_hv_pmos[ids])
 settype notype boost
 write linearity.raw v(peak) v(reset) i(vsense) v(xdut.shape) boost
