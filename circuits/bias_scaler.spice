@@ -15,15 +15,12 @@ XMGR VGR VGR VGA VSS sg13_hv_nmos w=10u l=1u ng=2        $ replica of the feedba
 XMGA VGA VGA VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       $ MA at its current density: VGA tracks EDGE
 
 * pull-up path for EDGE
-* MRF conducts far more while DET1 is below EDGE than above it, so every event leaves EDGE low and
-* DET1 high once OUT has fallen back. MRP conducts once DET1 rises above TRIP and returns EDGE within a
-* few hundred ns. MRP and its replica sit in their own n-wells, because with the bulk at VDD the replica
-* could not reach its current from TRIP, VGP sat at VSS, MRP never conducted, and the OUT path stayed
-* blind to events of 1 to 2 fC for over 10 us after each boost.
-XMRP DET1 VGP EDGE DET1 sg13_hv_pmos w=0.3u l=10u ng=1   $ 1/333 of MGP, own n-well on DET1
-XMGT TRIP VBP VDD VDD sg13_hv_pmos w=1.4u l=10u ng=1      $ 0.28x reference: 70 nA
-XMGB TRIP TRIP VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1     $ weak: TRIP sits about 0.13 V above EDGE's rest level
-XMGP VGP VGP TRIP TRIP sg13_hv_pmos w=10u l=1u ng=2       $ replica of the pull-up path, own n-well on TRIP
+* Once OUT falls after a large event, EDGE sits below its trip point and DET1 high.
+* This PMOS, off at rest, then conducts and returns EDGE within a few hundred ns.
+XMRP DET1 VGP EDGE VDD sg13_hv_pmos w=0.3u l=10u ng=1    $ 1/333 of MGP
+XMGT TRIP VBP VDD VDD sg13_hv_pmos w=1u l=10u ng=1        $ 0.2x reference: 50 nA
+XMGB TRIP TRIP VSS VSS sg13_hv_nmos w=1u l=1u ng=1        $ MA at its current density: TRIP tracks EDGE
+XMGP VGP VGP TRIP VDD sg13_hv_pmos w=10u l=1u ng=2        $ replica of the pull-up path
 XMGN VGP VBN VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1        $ 0.1x reference: 25 nA
 
 * threshold stage
@@ -40,7 +37,7 @@ XCI IN EDGEI cap_cmim w=5.8u l=5.8u                      $ 50 fF: small beside t
 XMAI DET1I EDGEI VSS VSS sg13_hv_nmos w=2u l=1u ng=1     $ copy of MA
 XMLAI DET1I VBP VDD VDD sg13_hv_pmos w=3.2u l=4u ng=1    $ 1.6x reference: 400 nA
 XMRFI DET1I VGR EDGEI VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ a tenth of MRF: high-pass near 100 ns, so the slow drift of IN after a boost is ignored
-XMRPI DET1I VGP EDGEI DET1I sg13_hv_pmos w=0.3u l=1u ng=1 $ a tenth of MRP, own n-well on DET1I
+XMRPI DET1I VGP EDGEI VDD sg13_hv_pmos w=0.3u l=1u ng=1  $ a tenth of MRP
 XMBI DET2I DET1I VSS VSS sg13_hv_nmos w=0.6u l=2.4u ng=1   $ at rest a quarter of its load: DET1I must rise by about 50 mV, 3 sigma offset near 20 mV
 XMLBI DET2I VBP VDD VDD sg13_hv_pmos w=1.6u l=4u ng=1    $ 0.8x reference: 200 nA
 XMNI FASTI DET2I VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 $ NOR with LOCK: the IN path only starts a boost
