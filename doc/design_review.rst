@@ -240,3 +240,52 @@ saved. Each case below was measured on the transistor schematics.
      - high
      - Not yet addressed; the noise and leakage work follows this review.
      - Rows ``leakage_gain`` and ``leakage_height_shift``, on the pending list.
+
+Faults found while closing the first review
+-------------------------------------------
+
+These came up while the cases above were mended, on the transistor schematics at typical unless a corner is
+named, and got the same treatment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - SHAPE dipped by about 2.8 mV some 4 us after each event, as the boost died away, because the gate charge
+       of the wide PMOS mirror load of the CSA came from its diode side alone and the loop answered with a slow
+       offset on IN.
+     - medium
+     - The mirror devices are 20u/0.5u, a quarter of the gate area at the same W/L. What remains is the part of
+       the boost's kick on the reference gate that leaks through its MOS resistor; the channel decks space
+       their events 10 us apart and the rate bench judges closer ones.
+     - The 1 mV check on PEAK before each event in the gain, linearity, leakage and testpulse posts; rows
+       ``rate_peak`` and ``rate_baseline``.
+   * - M2
+     - The scaler's pull-up path never conducted (its replica's gate sat at VSS), so after each boost the OUT
+       path stayed blind to events of 1 to 3 fC for about 10 us. Making it work armed the OUT path within the
+       boost's decay, and it then fired on the decay's own offset step in 6 of 30 csa_quiet samples.
+     - high
+     - Not yet mended; the trial is recorded in the note on the scaler's pull-up path. A lockout of the OUT
+       path until the boost has decayed has to come with it.
+     - ``scaler_blind_after_event`` on the pending list; ``scaler_false_boosts`` guards the quiet side.
+   * - M3
+     - The peak-hold reset stopped at its own pair's balance point, 1.5 to 8 mV from the tracking loop's
+       cut-off and up to 18 mV off under mismatch, and kicked SHAPE by about 2 mV at each edge.
+     - high
+     - The reset now stops about 48 mV below SHAPE with CG clamped to a charger replica, and the tracking loop
+       acquires the baseline from below, so the held baseline and every held peak share one balance point.
+       A 0.5u/0.5u pair on 0.5 uA and a narrow tail switch cut the kick to under 0.8 mV.
+     - Rows ``peak_reset_settle``, ``peak_release_drift`` and ``peak_reset_recovery``; the 1 mV check on PEAK
+       before each event.
+   * - M4
+     - Six of 30 gain samples found no operating point by any DC method, and the transient fallback stopped.
+     - medium
+     - Every channel deck starts Newton from a full nodeset of the typical rest state, generated from a gain
+       run by ``orgion.nodeset``. A run that cannot settle still fails its post.
+     - Row ``gain_spread`` over 30 samples; the settle check of every channel post.

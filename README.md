@@ -50,34 +50,41 @@ held peak, INL, ENC) that the benches call.
 ## Results
 
 The figures below are from one `signoff run signoff/orgion.toml` on the transistor schematics (no layout is
-drawn yet) of commit e834a2c plus the pending list, at typical / slow_cold / fast_hot. `doc/results.md` holds
-every row of that run, and every row that misses stands on `signoff/pending` with its reason.
+drawn yet) of the circuits and benches of this commit, at typical / slow_cold / fast_hot. `doc/results.md`
+holds every row of that run, and every row that misses stands on `signoff/pending` with its reason.
 
-The channel decks now start settled and take every height against the rest baseline, and they refuse a record
-where PEAK before an event is more than 1 mV from it. At present PEAK sits 1 to 3 mV from the rest baseline
-before the second event of the gain, linearity, leakage and testpulse records, so those rows give no value.
-The cause is shared: SHAPE is still about 1.3 mV low a few microseconds after an event while the boost's last
-microamps decay, and the peak-hold reset stops at its own balance point rather than at the tracking loop's
-cut-off. Outside signoff, the gain deck read without that check gives a slope of 8.12 mV/fC and a pedestal of
--0.01 fC at typical.
+The channel decks start from a full nodeset of the typical rest state, check that the boost is off and SHAPE
+still before the first event, take every height against the rest baseline, and refuse a record where PEAK
+before an event is more than 1 mV from it. Their events come 10 us apart, because each boost leaves SHAPE 1 to
+2 mV low for about 5 us; the rate bench judges events 2.5 us apart. The peak-hold reset now stops below SHAPE
+and lets the tracking loop acquire the baseline, so the held baseline and every held peak share one balance
+point. The gain deck reads 8.21 mV/fC with a pedestal of -0.47 fC at typical, and the sequencer counts 4 of
+4 injections at every corner.
 
 | Row (limit) | Figure | Run | Status |
 |---|---|---|---|
-| Boost residual, first 0.5 us of a forced boost (0.3 fC) | 0.008 / 0.54 / 1.24 fC | csa_boost, three corners | missed at slow_cold and fast_hot |
+| Held-peak gain at typical (7.6 to 8.4 mV/fC) | 8.21 mV/fC | gain, typical | met |
+| Hits counted less injections (0) | 0 / 0 / 0 | system, three corners | met |
+| INL, 0.8 to 160 fC (2 % FS) | no value / no value / 1.66 % FS | linearity, three corners | not measured at typical and slow_cold |
+| Test injection against external charge (3 %) | 0.02 / 0.33 / 0.03 % | testpulse, three corners | met |
+| Gain change with 100 nA (2 %) | 0.17 % / no value / no value | leakage, three corners | not measured at slow_cold and fast_hot |
+| Held height shift with 100 nA (0.5 % FS) | 6.67 % FS / no value / no value | leakage, three corners | missed |
+| Boost residual, first 0.5 us of a forced boost (0.3 fC) | 0.08 / 0.44 / 1.29 fC | csa_boost, three corners | missed at slow_cold and fast_hot |
 | Boost decay time (0.7 to 1.5 us) | 0.93 / 1.08 / 0.80 us | csa_step, three corners | met |
-| Boosts with no event, 10 mismatch samples (0) | 0 | csa_quiet, typical samples | met |
-| Retrigger on a late boost onset (2 %) | 0.31 / 3.14 / 1.54 % | csa_retrigger, three corners | missed at slow_cold |
-| 400 kHz train, held peak against a lone event (2 % FS) | 1.13 / 0.57 / 4.87 % FS | rate, three corners | missed at fast_hot |
-| 400 kHz train, baseline against a lone event (2 % FS) | 0.50 / 1.07 / 0.17 % FS | rate, three corners | met |
-| Peak-hold reset, PEAK less SHAPE after 0.5 us (1 mV) | 2.46 / 7.95 / 1.55 mV | peak_reset, three corners | missed |
-| Peak-hold drift after release (1 mV) | 1.83 / 1.93 / 8.97 mV | peak_reset, three corners | missed |
-| 8 fC after full scale and a 0.5 us reset (8 mV) | 2.28 / 1.62 / 7.19 mV | peak_reset, three corners | met |
-| ENC, 2 pF, no leakage (1000 e) | 1210 e | noise, typical | missed |
-| Quiescent power (50 uW) | 48.4 uW | quiescent, typical | met |
-| CSA phase margin at rest / boosted (45 deg) | 83.7 / 74.4 deg at worst | stability, three corners | met |
+| Boosts with no event, 10 mismatch samples a corner (0) | 0 | csa_quiet, three corners | met |
+| Retrigger on a late boost onset (2 %) | 0.33 / 3.58 / 0.59 % | csa_retrigger, three corners | missed at slow_cold |
+| 400 kHz train, held peak against a lone event (2 % FS) | 1.02 / 0.77 / 4.13 % FS | rate, three corners | missed at fast_hot |
+| 400 kHz train, baseline against a lone event (2 % FS) | 0.54 / 0.52 / 0.28 % FS | rate, three corners | met |
+| Peak-hold reset, PEAK against the held baseline after 0.5 us (1 mV) | 0.45 / 0.32 / 0.48 mV | peak_reset, three corners | met |
+| Peak-hold drift after release (1 mV) | 0.21 / 0.35 / 0.47 mV | peak_reset, three corners | met |
+| 8 fC after full scale and a 0.5 us reset (8 mV) | 0.27 / 4.69 / 6.88 mV | peak_reset, three corners | met |
+| Gain spread, sigma over mean (1.67 %) | 2 of 30 samples refused | gain, 30 typical samples | not measured |
+| ENC, 2 pF, no leakage (1000 e) | 1208 e | noise, typical | missed |
+| Quiescent power (50 uW) | 48.3 uW | quiescent, typical | met |
+| CSA phase margin at rest / boosted (45 deg) | 89.3 / 80.8 deg at worst | stability, three corners | met |
 | Shaper loops, worst phase margin (45 deg) | 59.9 deg | stability, three corners | met |
-| Peak hold in tracking, phase margin (45 deg) | 36.2 / 39.7 / 30.3 deg | stability, three corners | missed |
-| Power-up to a settled channel (100 us) | 129.6 / 138 / 116.7 us | powerup, three corners | missed |
+| Peak hold in tracking, phase margin (45 deg) | 35.9 / 39.5 / 31.0 deg | stability, three corners | missed |
+| Power-up to a settled channel (100 us) | 129.5 / 137.8 / 116.7 us | powerup, three corners | missed |
 | Sequencer reset test, unknown outputs (0) | 0 | logic | met |
 | Sequencer through the stock flow: violations, setup and hold slack | 0, 58.7 ns, 0.117 ns | flow | met |
 
