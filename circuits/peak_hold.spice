@@ -45,7 +45,7 @@ xchold PEAK VSS cap_cmim w=25.8u l=25.8u                  $ 1 pF hold capacitor
 * Reset. A transconductor of its own, biased only while RESET is high, sinks from FB down to about
 * 48 mV below SHAPE, set by the IR drop in the FB side. CG is clamped to a charger replica meanwhile, so
 * after release the tracking loop acquires the last millivolts from below and stops on its own cut-off,
-* as at the top of an event. The stop sits deep enough that pair mismatch cannot lift it above SHAPE.
+* as at the top of an event. The stop is about four sigma of the reset pair's offset below SHAPE.
 xmrsi RESETB RESET VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1  $ reset inverter
 xmrsp RESETB RESET VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 xmrtl RTS IREFP VDD VDD sg13_hv_pmos w=0.625u l=0.5u ng=1  $ 0.5 uA tail, during reset only
