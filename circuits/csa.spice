@@ -6,7 +6,7 @@ XMPR IREFP IREFP VDD VDD sg13_hv_pmos w=2u l=4u ng=1       $ L 4u: mirror accura
 XMNR IREFN IREFN VSS VSS sg13_hv_nmos w=2u l=4u ng=1       $ L 4u: matches the folding sinks
 
 * tail
-XMT CS IREFP VDD VDD sg13_hv_pmos w=48u l=4u ng=24       $ 24x reference: 6 uA tail
+XMT CS IREFP VDD VDD sg13_hv_pmos w=50u l=4u ng=25       $ 25x reference: 6.25 uA tail
 XRTB BOOSTP BOOSTT VDD rppd w=1u l=25u b=3                    $ about 25 kOhm: with the MTB gate, delays the tail boost to the pace of BOOSTN
 XMTB CS BOOSTT VDD VDD sg13_hv_pmos w=228u l=0.5u ng=114 $ 28.5x boost clamp: 114 uA peak
 
@@ -25,15 +25,16 @@ XM2D FOLD2 INREF CS VDD sg13_hv_pmos w=30u l=0.5u ng=3
 
 * folding sinks
 * Degenerated, because a static imbalance between the sinks is divided by the pair's gm, which
-* rises tenfold under boost, so it would step the offset on IN. Their own gate reference
-* keeps the scaler's mirrors on IREFN undisturbed.
+* rises tenfold under boost, so it would step the offset on IN. Most of the headroom under FOLD
+* goes into the rppd, which gives less noise per volt than a longer or narrower channel.
+* Their own gate reference keeps the scaler's mirrors on IREFN undisturbed.
 XMPSR SNK IREFP VDD VDD sg13_hv_pmos w=2u l=4u ng=1        $ 1x reference: 0.25 uA into the sink diode
-XMNSR SNK SNK SNR VSS sg13_hv_nmos w=1u l=12u ng=1         $ 1/13 of a sink, same L and current density
-XRNSR SNR VSS VSS rppd w=0.5u l=46u b=34                   $ 13x the sink resistor: the same 0.2 V drop
-XMN1 FOLD1 SNK SN1 VSS sg13_hv_nmos w=13u l=12u ng=2       $ 3.3 uA plus the keep-alive share, L 12u and long for low 1/f and low gm
-XRN1 SN1 VSS VSS rppd w=1u l=28u b=7                       $ about 57 kOhm: 0.2 V, sets the rest current match
-XMN2 FOLD2 SNK SN2 VSS sg13_hv_nmos w=13u l=12u ng=2       $ matches MN1
-XRN2 SN2 VSS VSS rppd w=1u l=28u b=7
+XMNSR SNK SNK SNR VSS sg13_hv_nmos w=2u l=12u ng=2         $ two fingers of a sink, same L and current density
+XRNSR SNR VSS VSS rppd w=0.5u l=46u b=52                   $ about 1.27 MOhm, 12.5x the sink resistor: the same 0.32 V drop
+XMN1 FOLD1 SNK SN1 VSS sg13_hv_nmos w=25u l=12u ng=25      $ 12.5x reference: 3.1 uA, half the tail, so the branch keeps the keep-alive share
+XRN1 SN1 VSS VSS rppd w=1u l=29u b=12                      $ about 101 kOhm: 0.32 V, sets the noise and the rest current match
+XMN2 FOLD2 SNK SN2 VSS sg13_hv_nmos w=25u l=12u ng=25      $ matches MN1
+XRN2 SN2 VSS VSS rppd w=1u l=29u b=12
 
 * sink boost
 * Four degenerated units a side, each a copy of the BOOSTN diode unit in the bias scaler. The rppd
@@ -82,9 +83,14 @@ XMPB2B MIRT BOOSTB PB2B VDD sg13_hv_pmos w=8u l=1u ng=2
 XRPB2B VDD PB2B VDD rppd w=1u l=27u b=3
 
 * cascode gate bias
-XMVC VCN IREFP VDD VDD sg13_hv_pmos w=2u l=4u ng=1         $ 0.25 uA into the diode stack
-XMVC1 VCN VCN VCNL VSS sg13_hv_nmos w=2u l=4u ng=1       $ two diodes put FOLD near 0.6 V
-XMVC2 VCNL VCNL VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+* FOLD is held a fixed step below VREF, where OUT rests, rather than a threshold above VSS. The
+* cascodes then keep the same drain margin at every corner and the sinks get the rest. RVCX draws
+* its 0.25 uA from VREF, about what the MF replica returns there.
+XMVC VCN IREFP VDD VDD sg13_hv_pmos w=2u l=4u ng=1         $ 0.25 uA into the cascode diode
+XMVC1 VCN VCN VCNL VSS sg13_hv_nmos w=10u l=1u ng=2      $ copy of MC1 at its rest current: FOLD follows VCNL
+XRVCX VREF VCNL VSS rppd w=0.5u l=46u b=39                $ about 0.96 MOhm: VCNL about 0.23 V below VREF
+XMNVS VCNL SNK SVS VSS sg13_hv_nmos w=4u l=12u ng=4       $ twice MNSR: 0.5 uA, half from MVC and half through RVCX
+XRNVS SVS VSS VSS rppd w=1u l=46u b=52                    $ half of RNSR
 
 * feedback capacitor
 XCF1 OUT IN cap_cmim w=8.1u l=8.1u                       $ unit cell, 100 fF
