@@ -36,7 +36,7 @@ XMLB DET2 VBP VDD VDD sg13_hv_pmos w=3.2u l=4u ng=1      $ 1.6x reference: 400 n
 XCI IN EDGEI cap_cmim w=5.8u l=5.8u                      $ 50 fF: small beside the 2.5 pF on IN
 XMAI DET1I EDGEI VSS VSS sg13_hv_nmos w=2u l=1u ng=1     $ copy of MA
 XMLAI DET1I VBP VDD VDD sg13_hv_pmos w=3.2u l=4u ng=1    $ 1.6x reference: 400 nA
-XMRFI DET1I VGR EDGEI VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ a tenth of MRF: high-pass near 100 ns, so the slow drift of IN after a boost is ignored
+XMRFI DET1I VGR EDGEI VSS sg13_hv_nmos w=1.2u l=1u ng=1  $ 40x the W/L of MRF: high-pass of some tens of ns, so the drift of IN as a boost decays stays under the threshold
 XMRPI DET1I VGP EDGEI VDD sg13_hv_pmos w=0.3u l=1u ng=1  $ a tenth of MRP
 XMBI DET2I DET1I VSS VSS sg13_hv_nmos w=0.6u l=2.4u ng=1   $ at rest a quarter of its load: DET1I must rise by about 50 mV, 3 sigma offset near 20 mV
 XMLBI DET2I VBP VDD VDD sg13_hv_pmos w=1.6u l=4u ng=1    $ 0.8x reference: 200 nA
