@@ -6,4 +6,4 @@ As the boost decays, IN falls by 3 to 4 mV over about 1 us, the offset step of t
 
 We first made the lockout's release wait for DET2I to be high, with a weak keeper on LOCK. The boost then fired as DET2I climbed back through the middle of its range, because the release device conducts from about 0.7 V while the NOR's PMOS still does up to about 2.5 V, and later decays still dipped DET2I to 1.4 V. That trial was dropped.
 
-MRFI is now four times wider (1.2u/1u). On the same sample-11 deck DET1I stays within about 15 mV of its rest through the decay, the scaler stays quiet after both events, and the IN path still fires on the 100 fC edge (DET1I reaches 1.2 V). The figures of the block benches and of the 30 samples are in the results of the signoff run that follows this change.
+MRFI is now four times wider (1.2u/1u). On the same sample-11 deck DET1I stays within about 15 mV of its rest through the decay, the scaler stays quiet after both events, and the IN path still fires on the 100 fC edge (DET1I reaches 1.2 V). With this change alone (commit 39ecc03, before the core's noise work), the gain deck measured all 30 samples at typical: gain spread 1.26 % sigma over mean, pedestal 3 sigma 2.30 fC. csa_quiet counted no false boost at any corner (nominal), boost_decay read 0.93 to 1.07 us, and scaler_retrigger 0.43 / 3.78 / 0.58 % at typical / slow_cold / fast_hot against 0.33 / 3.58 / 0.59 % before.
