@@ -19,7 +19,6 @@ BLOCKS = {
     "xbias": "bias",
     "xcore": "csa_core",
     "xshaper": "shaper",
-    "xhold": "baseline_holder",
     "xpeak": "peak_hold",
     "xdisc": "discriminator",
     "xinject": "level_up (INJECT)",

@@ -218,8 +218,11 @@ saved. Each case below was measured on the transistor schematics.
    * - L6
      - ENC 1164 e, with the folding sinks nearly as loud as the input pair.
      - medium
-     - Not yet addressed; the noise work follows this review.
-     - Row ``enc``, on the pending list.
+     - The folding sinks drop 0.32 V across their rppd instead of 0.2 V, the cascode gate is held a fixed step
+       below VREF, and the tail takes the current the branches gave up, so the core's share fell from 768 to
+       722 e at typical (noise bench). The rest of the core's share is the input pair (506 e), the Mf stack and
+       its copies, and the reference gate's MOS resistor, recorded in the note on the core's noise.
+     - Row ``enc`` and the noise bench's list of contributions.
    * - L7
      - The peak hold's phase margin was 34.9 to 41.7 deg, with mirror poles near the crossover, and no case
        charged below 1 uA.
@@ -231,15 +234,18 @@ saved. Each case below was measured on the transistor schematics.
      - 46.3 uW at typical against the 32 uW planned; each boost draws about 200 uA at its peak.
      - medium
      - The bias current was counted twice in the power figure; it is now taken from both supplies alone. The
-       per-block table and the scaler's trim follow with the noise work.
+       core's noise work moved the branch current into the tail and saved 0.85 uA, and the README gives each
+       block's quiescent current from the quiescent deck. The scaler's own trim is not done.
      - Row ``power``; ``rate`` prints the mean supply current on the 400 kHz train (``supply_ua``) and
        ``csa_step`` the boost's supply charge per event.
    * - L9
      - Detector leakage reaches the output baseline through the Mpz copies, the buffer and the V-to-I; at
        slow_cold SHAPE rests at 2.04 V with 100 nA.
      - high
-     - Not yet addressed; the noise and leakage work follows this review.
-     - Rows ``leakage_gain`` and ``leakage_height_shift``, on the pending list.
+     - Not yet mended. A baseline holder that senses SHAPE against VBASE and sinks the DC current at X was
+       started and has not landed.
+     - Rows ``leakage_gain``, ``leakage_height_shift`` and ``x_excursion``, and the item ``shape_rest_shift``
+       (SHAPE's rest with 100 nA, at most 10 mV), on the pending list.
 
 Faults found while closing the first review
 -------------------------------------------
@@ -289,3 +295,20 @@ named, and got the same treatment.
      - Every channel deck starts Newton from a full nodeset of the typical rest state, generated from a gain
        run by ``orgion.nodeset``. A run that cannot settle still fails its post.
      - Row ``gain_spread`` over 30 samples; the settle check of every channel post.
+   * - M5
+     - In 2 of 30 gain samples at typical the scaler ran free after the first event. As the boost decayed, IN
+       drifted by 3 to 4 mV, the IN path's auto-zero passed enough of it to trip DET2I while the lockout held,
+       and the lockout then ended into a tripped detector.
+     - high
+     - The IN path's auto-zero resistor is four times wider, so its high-pass rejects the drift. A release that
+       waited for DET2I to return was tried first and fired on DET2I's way back (note on the IN path's drift).
+     - Rows ``gain_spread`` and ``pedestal_spread`` over 30 samples, which now measure every sample;
+       ``scaler_false_boosts``.
+   * - M6
+     - At fast_hot the peak hold holds 61 to 66 mV above SHAPE's maximum at 160 fC, against about -7 mV at
+       typical and -16 mV at slow_cold (rate bench, circuits of this commit). CG rests at the rail in hold and
+       swings far past what the charger needs, so the charger turns off late. Before the core's noise work the
+       lone event overshot by 58 mV and the train events by 4 mV, which missed ``rate_peak``.
+     - medium
+     - Not yet mended; a rework of CG's swing and turn-off was started and has not landed.
+     - ``peak_hold_overshoot`` on the pending list; rows ``rate_peak`` and ``inl`` at fast_hot.

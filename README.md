@@ -56,42 +56,69 @@ holds every row of that run, and every row that misses stands on `signoff/pendin
 The channel decks start from a full nodeset of the typical rest state, check that the boost is off and SHAPE
 still before the first event, take every height against the rest baseline, and refuse a record where PEAK
 before an event is more than 1 mV from it. Their events come 10 us apart, because each boost leaves SHAPE 1 to
-2 mV low for about 5 us; the rate bench judges events 2.5 us apart. The peak-hold reset now stops below SHAPE
-and lets the tracking loop acquire the baseline, so the held baseline and every held peak share one balance
-point. The gain deck reads 8.21 mV/fC with a pedestal of -0.47 fC at typical, and the sequencer counts 4 of
-4 injections at every corner.
+2 mV low for about 5 us; the rate bench judges events 2.5 us apart. The gain deck reads 8.22 mV/fC at typical,
+every one of its 30 mismatch samples now measures, and the sequencer counts 4 of 4 injections at every corner.
+Since the last run the folding sinks of the CSA drop more of their headroom across rppd and the tail takes the
+branch current, which cut the core's noise and 0.85 uA of supply, and the scaler's IN path no longer trips on
+the drift of IN as a boost decays.
 
 | Row (limit) | Figure | Run | Status |
 |---|---|---|---|
-| Held-peak gain at typical (7.6 to 8.4 mV/fC) | 8.21 mV/fC | gain, typical | met |
+| Held-peak gain at typical (7.6 to 8.4 mV/fC) | 8.22 mV/fC | gain, typical | met |
 | Hits counted less injections (0) | 0 / 0 / 0 | system, three corners | met |
-| INL, 0.8 to 160 fC (2 % FS) | no value / no value / 1.66 % FS | linearity, three corners | not measured at typical and slow_cold |
-| Test injection against external charge (3 %) | 0.02 / 0.33 / 0.03 % | testpulse, three corners | met |
-| Gain change with 100 nA (2 %) | 0.17 % / no value / no value | leakage, three corners | not measured at slow_cold and fast_hot |
-| Held height shift with 100 nA (0.5 % FS) | 6.67 % FS / no value / no value | leakage, three corners | missed |
-| Boost residual, first 0.5 us of a forced boost (0.3 fC) | 0.08 / 0.44 / 1.29 fC | csa_boost, three corners | missed at slow_cold and fast_hot |
-| Boost decay time (0.7 to 1.5 us) | 0.93 / 1.08 / 0.80 us | csa_step, three corners | met |
-| Boosts with no event, 10 mismatch samples a corner (0) | 0 | csa_quiet, three corners | met |
-| Retrigger on a late boost onset (2 %) | 0.33 / 3.58 / 0.59 % | csa_retrigger, three corners | missed at slow_cold |
-| 400 kHz train, held peak against a lone event (2 % FS) | 1.02 / 0.77 / 4.13 % FS | rate, three corners | missed at fast_hot |
-| 400 kHz train, baseline against a lone event (2 % FS) | 0.54 / 0.52 / 0.28 % FS | rate, three corners | met |
+| INL, 0.8 to 160 fC (2 % FS) | 0.63 % FS / no value / 1.83 % FS | linearity, three corners | not measured at slow_cold |
+| Test injection against external charge (3 %) | 0.00 / 0.33 / 0.08 % | testpulse, three corners | met |
+| Gain change with 100 nA (2 %) | 0.40 / 2.26 % / no value | leakage, three corners | missed at slow_cold, not measured at fast_hot |
+| Held height shift with 100 nA (0.5 % FS) | 7.15 / 7.84 % FS / no value | leakage, three corners | missed |
+| X less IN at 160 fC with 100 nA (20 mV) | 189 / 166 mV / no value | leakage, three corners | missed |
+| Boost residual, first 0.5 us of a forced boost (0.3 fC) | 0.11 / 0.39 / 1.00 fC | csa_boost, three corners | missed at slow_cold and fast_hot |
+| Boost decay time (0.7 to 1.5 us) | 0.92 / 1.07 / 0.79 us | csa_step, three corners | met |
+| Boosts with no event, 10 mismatch samples a corner (0) | 0 / 0 / 1 | csa_quiet, three corners | missed at fast_hot (sample 7) |
+| Retrigger on a late boost onset (2 %) | 0.31 / 1.79 / 0.68 % | csa_retrigger, three corners | met |
+| 400 kHz train, held peak against a lone event (2 % FS) | 0.66 / 0.83 / 0.21 % FS | rate, three corners | met |
+| 400 kHz train, baseline against a lone event (2 % FS) | 0.43 / 0.56 / 0.24 % FS | rate, three corners | met |
 | Peak-hold reset, PEAK against the held baseline after 0.5 us (1 mV) | 0.45 / 0.32 / 0.48 mV | peak_reset, three corners | met |
 | Peak-hold drift after release (1 mV) | 0.21 / 0.35 / 0.47 mV | peak_reset, three corners | met |
 | 8 fC after full scale and a 0.5 us reset (8 mV) | 0.27 / 4.69 / 6.88 mV | peak_reset, three corners | met |
-| Gain spread, sigma over mean (1.67 %) | 2 of 30 samples refused | gain, 30 typical samples | not measured |
-| ENC, 2 pF, no leakage (1000 e) | 1208 e | noise, typical | missed |
-| Quiescent power (50 uW) | 48.3 uW | quiescent, typical | met |
-| CSA phase margin at rest / boosted (45 deg) | 89.3 / 80.8 deg at worst | stability, three corners | met |
+| Gain spread, sigma over mean (1.67 %) | 1.18 % | gain, 30 typical samples | met |
+| Pedestal, 3 sigma (2 fC) | 2.43 fC | gain, 30 typical samples | missed |
+| ENC, 2 pF, no leakage (1000 e) | 1183 e | noise, typical | missed |
+| Quiescent power (50 uW) | 45.5 uW | quiescent, typical | met |
+| CSA phase margin at rest / boosted (45 deg) | 78.8 / 81.2 deg at worst | stability, three corners | met |
 | Shaper loops, worst phase margin (45 deg) | 59.9 deg | stability, three corners | met |
 | Peak hold in tracking, phase margin (45 deg) | 35.9 / 39.5 / 31.0 deg | stability, three corners | missed |
-| Power-up to a settled channel (100 us) | 129.5 / 137.8 / 116.7 us | powerup, three corners | missed |
+| Power-up to a settled channel (100 us) | 129.5 / 137.8 / 116.8 us | powerup, three corners | missed |
 | Sequencer reset test, unknown outputs (0) | 0 | logic | met |
 | Sequencer through the stock flow: violations, setup and hold slack | 0, 58.7 ns, 0.117 ns | flow | met |
 
-The ENC figure is now divided by the peak per electron of a pulse recorded with the boost held by HOLD, so no
-boost onset flatters it; the quiescent power now counts the bias current once. The Verilog-A model and its
-agreement row, the logic bench around the model, and the drawn core are not built yet; they are on the pending
-list with every row that misses.
+The Verilog-A model and its agreement row, the logic bench around the model, and the drawn core are not built
+yet; they are on the pending list with every row that misses.
+
+### Noise
+
+The noise bench splits the ENC of 1183 e into 730 e from the core and 932 e after it, against the plan's
+budget of about 650 e and 450 e. The core's share is led by the input pair, the Mf stack and its copies, and the
+reference gate's MOS resistor (note on the core's noise). The largest contributions after the core are R1
+(405 e), the follower pair (356 and 352 e), the two halves of Rdeg (250 e each), the X bias source (220 e) and
+the output mirror (216 and 207 e).
+
+### Quiescent current of each block
+
+Generated by `python3 doc/block_currents.py build/signoff/orgion/spec/quiescent/typical` from the same run's
+quiescent deck. The core's cascode bias also draws about 0.25 uA from the VREF pin (note on the core's noise), which this table does not include.
+
+| Block | Supply current (tt, 3.3 V, 27 C) |
+|---|---|
+| bias | 0.80 uA |
+| csa_core | 9.22 uA |
+| shaper | 2.35 uA |
+| peak_hold | 0.73 uA |
+| discriminator | 0.20 uA |
+| level_up (INJECT) | 0.00 uA |
+| level_up (RESET) | 0.00 uA |
+| level_down | 0.00 uA |
+| sum of blocks | 13.30 uA |
+| whole analog supply, with the 0.5 uA IBIAS that the fixture draws from VDD | 13.80 uA |
 
 ## Tools
 
