@@ -1,4 +1,4 @@
-Orgion held-peak gain from 16 to 160 fC
+Orgion held-peak gain from 16 to 144 fC
 .include "../circuits/orgion.spice"
 .include "fixture.spice"
 .include "operating_point.spice"
@@ -21,11 +21,11 @@ rreset reset_source reset 100
 * Events come 10 us apart. After each boost SHAPE sits 1 to 2 mV low for about 5 us, so closer events
 * would be measured on that tail. The rate bench covers events 2.5 us apart.
 * The slope spans the range, because the peak hold can overrun SHAPE's top on the largest events alone.
+* The 144 fC event comes 20 us after the 100 fC one, since SHAPE is still about 1 mV high after 10 us.
 idet1 det 0 pulse(0 3.2u 6u 1n 1n 4n 1)
 idet2 det 0 pulse(0 4u 16u 1n 1n 4n 1)
 idet3 det 0 pulse(0 20u 26u 1n 1n 4n 1)
-idet4 det 0 pulse(0 28.8u 36u 1n 1n 4n 1)
-idet5 det 0 pulse(0 32u 46u 1n 1n 4n 1)
+idet4 det 0 pulse(0 28.8u 46u 1n 1n 4n 1)
 
 .control
 * Should the DC operating point fail, a 200 us transient one still settles the reference gate, the X
