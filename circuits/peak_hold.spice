@@ -62,6 +62,14 @@ xmcgd CGD CGD VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2        $ charger replica: CG
 xmrof1 RDA RESETB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1  $ sink gate held at VSS in hold
 xmrof2 RDB RESETB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
+* Slew boost. Near its limit the charger runs in triode with CG a volt or more below its turn-off level,
+* and the 0.1 uA tail alone slews CG back too late at the top of a large event. The drop across Rchs
+* marks the limit, and a sensor on CHS then adds to the NMOS pair's tail. Its gate stays off CG, whose
+* pole sets the loop's margin.
+xmsns SNS CHS VDD VDD sg13_hv_pmos w=1u l=1u ng=1           $ passes the 0.1 uA tail at 17 to 20 uA of charge current
+xmsnd SNS SNS VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1         $ diode
+xmsnt NTAIL SNS VSS VSS sg13_hv_nmos w=1.5u l=1u ng=1       $ three times the sensor current into the NMOS pair's tail
+
 * wire load estimates
 cwpk PEAK VSS 5f
 cwcg CG VSS 2f
