@@ -305,10 +305,8 @@ named, and got the same treatment.
      - Rows ``gain_spread`` and ``pedestal_spread`` over 30 samples, which now measure every sample;
        ``scaler_false_boosts``.
    * - M6
-     - At fast_hot the peak hold holds 61 to 66 mV above SHAPE's maximum at 160 fC, against about -7 mV at
-       typical and -16 mV at slow_cold (rate bench, circuits of this commit). CG rests at the rail in hold and
-       swings far past what the charger needs, so the charger turns off late. Before the core's noise work the
-       lone event overshot by 58 mV and the train events by 4 mV, which missed ``rate_peak``.
-     - medium
-     - Not yet mended; a rework of CG's swing and turn-off was started and has not landed.
-     - ``peak_hold_overshoot`` on the pending list; rows ``rate_peak`` and ``inl`` at fast_hot.
+     - Near its charge limit the charger ran in triode with CG far below turn-off, and PEAK overran SHAPE's
+       top by up to 0.2 V.
+     - high
+     - A sensor on CHS boosts the OTA's tail near the limit.
+     - ``gain_spread`` over 16 to 144 fC; ``inl_fast_low_supply``.

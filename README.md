@@ -2,8 +2,8 @@
 
 Orgion is a charge-sensitive pulse-height channel, hard IP in IHP SG13G2 on sg13_hv devices, for a
 battery-powered solid-state neutron detector. It takes 0.8 to 160 fC from a DC-coupled 2 pF diode and holds
-8 mV/fC above its baseline for the chip's SAR converter, raises a hit for the microcontroller, and can test
-itself with an on-chip injection. It runs from 3.0 to 3.6 V and -20 to 85 C.
+the peak above its baseline for the chip's SAR converter, with a slope of 8 mV/fC of held peak against charge.
+It raises a hit for the microcontroller and can test itself with an on-chip injection. It runs from 3.0 to 3.6 V and -20 to 85 C.
 
 The front end scales its own bias: an edge detector on the preamplifier output (and a faster one on IN) fires
 a 0.15 us one-shot that charges an RC node, and the tail, folding sinks and branch sources of the input pair
@@ -56,18 +56,19 @@ holds every row of that run, and every row that misses stands on `signoff/pendin
 The channel decks start from a full nodeset of the typical rest state, check that the boost is off and SHAPE
 still before the first event, take every height against the rest baseline, and refuse a record where PEAK
 before an event is more than 1 mV from it. Their events come 10 us apart, because each boost leaves SHAPE 1 to
-2 mV low for about 5 us; the rate bench judges events 2.5 us apart. The gain deck reads 8.22 mV/fC at typical,
-every one of its 30 mismatch samples now measures, and the sequencer counts 4 of 4 injections at every corner.
-Since the last run the folding sinks of the CSA drop more of their headroom across rppd and the tail takes the
-branch current, which cut the core's noise and 0.85 uA of supply, and the scaler's IN path no longer trips on
-the drift of IN as a boost decays.
+2 mV low for about 5 us; the rate bench judges events 2.5 us apart. The gain deck takes its slope from 16, 20,
+100 and 144 fC, so that the gain spread covers the top of the range, and reads 8.20 mV/fC at typical. The
+sequencer counts 4 of 4 injections at every corner. Since the last run the peak hold boosts its OTA's tail
+while the charger runs near its limit, so PEAK stops at SHAPE's top on large events (note on the peak hold's
+overrun). The linearity deck also runs at fast silicon, 85 C and 3.0 V, where that overrun was largest.
 
 | Row (limit) | Figure | Run | Status |
 |---|---|---|---|
-| Held-peak gain at typical (7.6 to 8.4 mV/fC) | 8.22 mV/fC | gain, typical | met |
+| Held-peak gain at typical (7.6 to 8.4 mV/fC) | 8.20 mV/fC | gain, typical | met |
 | Hits counted less injections (0) | 0 / 0 / 0 | system, three corners | met |
-| INL, 0.8 to 160 fC (2 % FS) | 0.63 % FS / no value / 1.83 % FS | linearity, three corners | not measured at slow_cold |
-| Test injection against external charge (3 %) | 0.00 / 0.33 / 0.08 % | testpulse, three corners | met |
+| INL, 0.8 to 160 fC (2 % FS) | 0.63 % FS / no value / 0.87 % FS | linearity, three corners | not measured at slow_cold |
+| INL at fast silicon, 85 C and 3.0 V (2 % FS) | 0.57 % FS | linearity, fast_hot at 3.0 V | met |
+| Test injection against external charge (3 %) | 0.00 / 0.33 / 0.07 % | testpulse, three corners | met |
 | Gain change with 100 nA (2 %) | 0.40 / 2.26 % / no value | leakage, three corners | missed at slow_cold, not measured at fast_hot |
 | Held height shift with 100 nA (0.5 % FS) | 7.15 / 7.84 % FS / no value | leakage, three corners | missed |
 | X less IN at 160 fC with 100 nA (20 mV) | 189 / 166 mV / no value | leakage, three corners | missed |
@@ -75,13 +76,13 @@ the drift of IN as a boost decays.
 | Boost decay time (0.7 to 1.5 us) | 0.92 / 1.07 / 0.79 us | csa_step, three corners | met |
 | Boosts with no event, 10 mismatch samples a corner (0) | 0 / 0 / 1 | csa_quiet, three corners | missed at fast_hot (sample 7) |
 | Retrigger on a late boost onset (2 %) | 0.31 / 1.79 / 0.68 % | csa_retrigger, three corners | met |
-| 400 kHz train, held peak against a lone event (2 % FS) | 0.66 / 0.83 / 0.21 % FS | rate, three corners | met |
-| 400 kHz train, baseline against a lone event (2 % FS) | 0.43 / 0.56 / 0.24 % FS | rate, three corners | met |
-| Peak-hold reset, PEAK against the held baseline after 0.5 us (1 mV) | 0.45 / 0.32 / 0.48 mV | peak_reset, three corners | met |
+| 400 kHz train, held peak against a lone event (2 % FS) | 0.68 / 0.84 / 0.62 % FS | rate, three corners | met |
+| 400 kHz train, baseline against a lone event (2 % FS) | 0.43 / 0.56 / 0.25 % FS | rate, three corners | met |
+| Peak-hold reset, PEAK against the held baseline after 0.5 us (1 mV) | 0.45 / 0.32 / 0.49 mV | peak_reset, three corners | met |
 | Peak-hold drift after release (1 mV) | 0.21 / 0.35 / 0.47 mV | peak_reset, three corners | met |
-| 8 fC after full scale and a 0.5 us reset (8 mV) | 0.27 / 4.69 / 6.88 mV | peak_reset, three corners | met |
-| Gain spread, sigma over mean (1.67 %) | 1.18 % | gain, 30 typical samples | met |
-| Pedestal, 3 sigma (2 fC) | 2.43 fC | gain, 30 typical samples | missed |
+| 8 fC after full scale and a 0.5 us reset (8 mV) | 0.26 / 4.69 / 6.88 mV | peak_reset, three corners | met |
+| Gain spread from 16 to 144 fC, sigma over mean (1.67 %) | 1.01 % | gain, 30 typical samples | met |
+| Pedestal from 16 to 144 fC, 3 sigma (2 fC) | 2.53 fC | gain, 30 typical samples | missed |
 | ENC, 2 pF, no leakage (1000 e) | 1183 e | noise, typical | missed |
 | Quiescent power (50 uW) | 45.5 uW | quiescent, typical | met |
 | CSA phase margin at rest / boosted (45 deg) | 78.8 / 81.2 deg at worst | stability, three corners | met |

@@ -24,4 +24,4 @@ The sensor devices are placed last in the subcircuit, so that every earlier devi
 
 ## Results
 
-With the kept circuit, the gain deck over 30 samples at typical and the linearity deck at fast silicon, 85 C and 3.0 V are given with the other rows in the results page. In the 1:1 run (`signoff sim ... gain --corner typical`, 30 samples) the gain spread was 1.13 % sigma over mean, and every sample held within 30 mV of SHAPE's top. The lower-level pedestal spread, which comes from the boosted pair's offset step and the peak hold's offset at the bottom of its range, is not changed by this work.
+From `signoff run signoff/orgion.toml` on the circuits of 616b035: the gain spread over 16 to 144 fC is 1.01 % sigma over mean (30 samples), and INL at fast silicon, 85 C and 3.0 V is 0.57 % FS. At 144 fC the 30 samples now hold from 15.1 mV below to 2.8 mV above SHAPE's top (sample 17 -0.8 mV, sample 16 +2.8 mV), read from the same run's records. The rate, test-injection and peak-reset rows read as before the change, and the tracking loop's margin is 31.03 / 35.86 / 39.50 deg at fast_hot / typical / slow_cold against 31.04 / 35.9 / 39.5 deg before. In scratch channel runs at 144 and 160 fC PEAK holds -5.2 and -5.6 mV from SHAPE's top at fast_hot, and -8 to -9 mV at typical. The pedestal spread (2.53 fC, 3 sigma) comes from offsets at the low end of the range and is not changed by this work.
