@@ -310,3 +310,9 @@ named, and got the same treatment.
      - high
      - A sensor on CHS boosts the OTA's tail near the limit.
      - ``gain_spread`` over 16 to 144 fC; ``inl_fast_low_supply``.
+   * - M7
+     - No threshold above the held baseline serves both lone 0.8 fC events and the 400 kHz train at any
+       corner.
+     - high
+     - Not yet mended; the windows are in the README.
+     - ``threshold_window`` on the pending list.

@@ -47,6 +47,25 @@ held peak, INL, ENC) that the benches call.
 | HIT | out | VDDL | discriminator |
 | HOLD | in | VDD | test pin that forces the boost; tied to VSS in use |
 
+HIT rises when SHAPE reaches VTH, within about 0.5 mV, and falls once SHAPE is 4.2 / 5.2 / 6.4 mV below it at
+slow_cold / typical / fast_hot (discriminator bench: offset -1.8 / -2.4 / -3.2 mV, hysteresis 4.7 / 5.5 / 6.3 mV,
+so the offset is mostly half the hysteresis). The held baseline, PEAK 0.2 us after a 0.5 us reset with no
+event, sits +2.0 / -4.3 / +10.3 mV from SHAPE's rest at typical / slow_cold / fast_hot. With VTH at the held
+baseline plus a threshold T, hand runs of the channel (VTH through 1 kOhm and 100 pF) give these windows:
+
+| Corner | Lone 0.8 fC raises HIT once and lets it fall | 400 kHz train of 160 fC, one HIT per event |
+|---|---|---|
+| typical | T from 0.5 to 4.25 mV | T of 12 mV or more |
+| slow_cold | T from 6.2 to 8.5 mV | T of 20 mV or more |
+| fast_hot | T from -7 to -1 mV | T of 1 mV or more |
+
+No threshold serves both at any corner. On the train SHAPE sits 2 to 7 mV above its rest between events at
+typical and slow_cold, so a low threshold leaves HIT high after the first event. A lone 0.8 fC event reaches
+HIT only through the second hump that its own boost puts on SHAPE, and with VTH less than about 2.3 mV above
+SHAPE's rest HIT starts high. The system bench sets T to 20 fC (160 mV). These runs were made with the slew
+boost's mirror at 1:1; the held baseline and the 0.8 fC event were run again with the kept 3:1 mirror and
+agree within 0.01 mV.
+
 ## Results
 
 The figures below are from one `signoff run signoff/orgion.toml` on the transistor schematics (no layout is
@@ -76,11 +95,11 @@ overrun). The linearity deck also runs at fast silicon, 85 C and 3.0 V, where th
 | Boost decay time (0.7 to 1.5 us) | 0.92 / 1.07 / 0.79 us | csa_step, three corners | met |
 | Boosts with no event, 10 mismatch samples a corner (0) | 0 / 0 / 1 | csa_quiet, three corners | missed at fast_hot (sample 7) |
 | Retrigger on a late boost onset (2 %) | 0.31 / 1.79 / 0.68 % | csa_retrigger, three corners | met |
-| 400 kHz train, held peak against a lone event (2 % FS) | 0.68 / 0.84 / 0.62 % FS | rate, three corners | met |
-| 400 kHz train, baseline against a lone event (2 % FS) | 0.43 / 0.56 / 0.25 % FS | rate, three corners | met |
-| Peak-hold reset, PEAK against the held baseline after 0.5 us (1 mV) | 0.45 / 0.32 / 0.49 mV | peak_reset, three corners | met |
-| Peak-hold drift after release (1 mV) | 0.21 / 0.35 / 0.47 mV | peak_reset, three corners | met |
-| 8 fC after full scale and a 0.5 us reset (8 mV) | 0.26 / 4.69 / 6.88 mV | peak_reset, three corners | met |
+| 400 kHz train, reset 1.8 us after each event, held peak against a lone event (2 % FS) | 0.68 / 0.84 / 0.62 % FS | rate, three corners | met |
+| 400 kHz train, reset 1.8 us after each event, baseline against a lone event (2 % FS) | 0.43 / 0.56 / 0.25 % FS | rate, three corners | met |
+| Peak-hold reset 1.8 us after a 160 or 300 fC event, PEAK against the held baseline after 0.5 us (1 mV) | 0.45 / 0.32 / 0.49 mV | peak_reset (shaper and peak hold driven at X), three corners | met |
+| Peak-hold drift after release, no event before the reset (1 mV) | 0.21 / 0.35 / 0.47 mV | peak_reset, three corners | met |
+| 8 fC against SHAPE's top, 0.2 us after a 0.5 us reset that starts 1.8 us after full scale (8 mV) | 0.26 / 4.69 / 6.88 mV | peak_reset, three corners | met |
 | Gain spread from 16 to 144 fC, sigma over mean (1.67 %) | 1.01 % | gain, 30 typical samples | met |
 | Pedestal from 16 to 144 fC, 3 sigma (2 fC) | 2.53 fC | gain, 30 typical samples | missed |
 | ENC, 2 pF, no leakage (1000 e) | 1183 e | noise, typical | missed |
@@ -88,12 +107,49 @@ overrun). The linearity deck also runs at fast silicon, 85 C and 3.0 V, where th
 | CSA phase margin at rest / boosted (45 deg) | 78.8 / 81.2 deg at worst | stability, three corners | met |
 | Shaper loops, worst phase margin (45 deg) | 59.9 deg | stability, three corners | met |
 | Peak hold in tracking, phase margin (45 deg) | 35.9 / 39.5 / 31.0 deg | stability, three corners | missed |
-| Power-up to a settled channel (100 us) | 129.5 / 137.8 / 116.8 us | powerup, three corners | missed |
+| Power-up until OUT, SHAPE and PEAK stay within 5 mV of their mean over the last 5 % of a 150 us record (100 us) | 129.5 / 137.8 / 116.8 us | powerup, three corners | missed |
 | Sequencer reset test, unknown outputs (0) | 0 | logic | met |
 | Sequencer through the stock flow: violations, setup and hold slack | 0, 58.7 ns, 0.117 ns | flow | met |
 
 The Verilog-A model and its agreement row, the logic bench around the model, and the drawn core are not built
 yet; they are on the pending list with every row that misses.
+
+### Small events
+
+8 mV/fC is the slope of held peak against charge, and events below a few fC hold off that line. In the
+linearity run a lone 0.8 fC event holds 11.8 mV at typical, 4.5 mV at slow_cold and 18.4 mV at fast_hot, where
+the slope gives 6.6, 6.3 and 7.1 mV, and a 1.2 fC event holds only 0.7 mV at typical. The slow_cold point is
+read from the record that the linearity post refuses. These errors stay within the INL row, which is taken in
+% of full scale, but they matter for a spectrum at its low end.
+
+### Reset timing in the channel
+
+The peak-reset rows come from the shaper and peak hold driven at X, with each reset starting 1.8 us after the
+large event. In the whole channel SHAPE is still above its rest when the reset is released, and PEAK takes that
+offset along. In hand runs of the channel (a 160 fC event, a 0.5 us reset starting D after it, then 8 fC 0.2 us
+after the release, on the circuits of this commit) PEAK after the release sits this far from the held baseline:
+
+| Reset starts after the 160 fC event | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| 1.0 us | 2.77 mV | 9.58 mV | 3.24 mV |
+| 1.8 us | 2.19 mV | 3.34 mV | 0.72 mV |
+| 3.0 us | 0.47 mV | 0.70 mV | 0.46 mV |
+
+With the reset starting 3.0 us after a full-scale event the 1 mV of the reset row holds at every corner, and at
+fast_hot it holds from 1.8 us. Only these three delays were run on these circuits. The drift after release
+stays within 0.23 / 0.37 / 0.69 mV at typical / slow_cold / fast_hot. The 8 fC event holds within
+0.6 / 6.0 / 4.7 mV of SHAPE's own top at each delay, but SHAPE's own rise for 8 fC
+is smaller after a large event (61 to 63 mV at typical, against 67.7 mV from rest), so against 8 fC times the
+slope the event reads up to 7.0 / 10.4 / 5.1 mV low. The rate rows reset 1.8 us after each train event, as
+their names say.
+
+### Power-up
+
+The power-up figure is the time after the supply ramp until OUT, SHAPE and PEAK stay within 5 mV of their mean
+over the last 5 % of a 150 us record. SHAPE is still moving at that point. In hand runs of the same deck to 300 us, SHAPE
+is 7.0 / 25.4 / 2.6 mV below its 300 us value at 150 us, and 1.4 / 7.8 / 0.4 mV below it at 200 us, at
+typical / slow_cold / fast_hot, and the power-up post reads 159.4 / 215.2 / 130.8 us on those records.
+A threshold a few millivolts above the rest must therefore wait for SHAPE well past the power-up figure.
 
 ### Noise
 
