@@ -67,8 +67,8 @@ xmrof2 RDB RESETB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 * marks the limit, and a sensor on CHS then adds to the NMOS pair's tail. Its gate stays off CG, whose
 * pole sets the loop's margin.
 xmsns SNS CHS VDD VDD sg13_hv_pmos w=1u l=1u ng=1           $ passes the 0.1 uA tail at 17 to 20 uA of charge current
-xmsnd SNS SNS VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1         $ diode
-xmsnt NTAIL SNS VSS VSS sg13_hv_nmos w=1.5u l=1u ng=1       $ three times the sensor current into the NMOS pair's tail
+xmsnd SNS SNS VSS VSS sg13_hv_nmos w=0.16u l=1u ng=1        $ narrow diode, so the output on NTAIL adds little capacitance
+xmsnt NTAIL SNS VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       $ three times its narrow diode, into the NMOS pair's tail
 
 * wire load estimates
 cwpk PEAK VSS 5f

@@ -16,9 +16,10 @@ The figures are overrun at 144 and 160 fC in a scratch channel deck at ff, 85 C 
 | copy of the charger on CG (0.6u/2u) feeding the NMOS pair's tail | +0.5 / +7 | 29.1 | 9.86 |
 | the same copy behind a diode from VDD, so that it has a dead band | +7 / +10 | 29.2 | 9.27 |
 | sensor with its gate on CHS (1u/1u), mirrored 1:1 into the tail | -0.7 / +1.0 | 31.0 | 6.88 |
-| the same sensor, mirrored 3:1 into the tail (kept) | -2.6 / -2.3 | 31.0 | 6.88 |
+| the same sensor, mirrored 3:1 into the tail by a 1.5u output | -2.6 / -2.3 | 31.03 | 6.88 |
+| the same sensor, mirrored 3:1 by a 0.16u diode and a 0.5u output (kept) | -1.8 / -1.1 | 31.04 | 6.88 |
 
-A clamp cannot help, because in triode the charger really needs CG that low to carry its current. A copy of the charger on CG boosts the tail well, but its gate adds to CG, whose pole sets the loop's margin, and it also conducts while the loop tracks small events. The sensor on CHS sees the drop across Rchs, which only nears a threshold voltage close to the limit. It passes the 0.1 uA tail at about 17 uA of charge current at fast silicon and 20 uA at typical, and draws its current from VDD rather than from the charge path. With the 1:1 mirror sample 17 still overran by 29 mV at 144 fC. The 3:1 mirror brought it to -0.9 mV in a scratch run of that sample's deck.
+A clamp cannot help, because in triode the charger really needs CG that low to carry its current. A copy of the charger on CG boosts the tail well, but its gate adds to CG, whose pole sets the loop's margin, and it also conducts while the loop tracks small events. The sensor on CHS sees the drop across Rchs, which only nears a threshold voltage close to the limit. It passes the 0.1 uA tail at about 17 uA of charge current at fast silicon and 20 uA at typical, and draws its current from VDD rather than from the charge path. With the 1:1 mirror sample 17 still overran by 29 mV at 144 fC, and a 3:1 mirror brought it to -0.9 mV in a scratch run of that sample's deck. A 1.5u output on NTAIL cost 0.01 deg of margin at fast_hot through its drain capacitance, so the ratio is now set by a narrow diode, with which the same scratch run holds -8.1 mV.
 
 The sensor devices are placed last in the subcircuit, so that every earlier device keeps its mismatch draw and the gain deck's samples stay comparable with the runs before the change.
 
