@@ -85,9 +85,9 @@ overrun). The linearity deck also runs at fast silicon, 85 C and 3.0 V, where th
 |---|---|---|---|
 | Held-peak gain at typical (7.6 to 8.4 mV/fC) | 8.20 mV/fC | gain, typical | met |
 | Hits counted less injections (0) | 0 / 0 / 0 | system, three corners | met |
-| INL, 0.8 to 160 fC (2 % FS) | 0.63 % FS / no value / 0.87 % FS | linearity, three corners | not measured at slow_cold |
-| INL at fast silicon, 85 C and 3.0 V (2 % FS) | 0.57 % FS | linearity, fast_hot at 3.0 V | met |
-| Test injection against external charge (3 %) | 0.00 / 0.33 / 0.07 % | testpulse, three corners | met |
+| INL, 0.8 to 160 fC (2 % FS) | 0.63 % FS / no value / 0.88 % FS | linearity, three corners | not measured at slow_cold |
+| INL at fast silicon, 85 C and 3.0 V (2 % FS) | 0.58 % FS | linearity, fast_hot at 3.0 V | met |
+| Test injection against external charge (3 %) | 0.00 / 0.33 / 0.09 % | testpulse, three corners | met |
 | Gain change with 100 nA (2 %) | 0.40 / 2.26 % / no value | leakage, three corners | missed at slow_cold, not measured at fast_hot |
 | Held height shift with 100 nA (0.5 % FS) | 7.15 / 7.84 % FS / no value | leakage, three corners | missed |
 | X less IN at 160 fC with 100 nA (20 mV) | 189 / 166 mV / no value | leakage, three corners | missed |
@@ -95,13 +95,13 @@ overrun). The linearity deck also runs at fast silicon, 85 C and 3.0 V, where th
 | Boost decay time (0.7 to 1.5 us) | 0.92 / 1.07 / 0.79 us | csa_step, three corners | met |
 | Boosts with no event, 10 mismatch samples a corner (0) | 0 / 0 / 1 | csa_quiet, three corners | missed at fast_hot (sample 7) |
 | Retrigger on a late boost onset (2 %) | 0.31 / 1.79 / 0.68 % | csa_retrigger, three corners | met |
-| 400 kHz train, reset 1.8 us after each event, held peak against a lone event (2 % FS) | 0.68 / 0.84 / 0.62 % FS | rate, three corners | met |
+| 400 kHz train, reset 1.8 us after each event, held peak against a lone event (2 % FS) | 0.68 / 0.86 / 0.61 % FS | rate, three corners | met |
 | 400 kHz train, reset 1.8 us after each event, baseline against a lone event (2 % FS) | 0.43 / 0.56 / 0.25 % FS | rate, three corners | met |
 | Peak-hold reset 1.8 us after a 160 or 300 fC event, PEAK against the held baseline after 0.5 us (1 mV) | 0.45 / 0.32 / 0.49 mV | peak_reset (shaper and peak hold driven at X), three corners | met |
 | Peak-hold drift after release, no event before the reset (1 mV) | 0.21 / 0.35 / 0.47 mV | peak_reset, three corners | met |
-| 8 fC against SHAPE's top, 0.2 us after a 0.5 us reset that starts 1.8 us after full scale (8 mV) | 0.26 / 4.69 / 6.88 mV | peak_reset, three corners | met |
-| Gain spread from 16 to 144 fC, sigma over mean (1.67 %) | 1.01 % | gain, 30 typical samples | met |
-| Pedestal from 16 to 144 fC, 3 sigma (2 fC) | 2.53 fC | gain, 30 typical samples | missed |
+| 8 fC against SHAPE's top, 0.2 us after a 0.5 us reset that starts 1.8 us after full scale (8 mV) | 0.27 / 4.69 / 6.88 mV | peak_reset, three corners | met |
+| Gain spread from 16 to 144 fC, sigma over mean (1.67 %) | 1.02 % | gain, 30 typical samples | met |
+| Pedestal from 16 to 144 fC, 3 sigma (2 fC) | 2.50 fC | gain, 30 typical samples | missed |
 | ENC, 2 pF, no leakage (1000 e) | 1183 e | noise, typical | missed |
 | Quiescent power (50 uW) | 45.5 uW | quiescent, typical | met |
 | CSA phase margin at rest / boosted (45 deg) | 78.8 / 81.2 deg at worst | stability, three corners | met |

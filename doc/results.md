@@ -6,20 +6,20 @@ left empty was not run for that row, or its run gave no value (see the status).
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| gain_typical | at least 7.6, at most 8.4 mV/fC | 8.197 |  |  | met on the schematic |
+| gain_typical | at least 7.6, at most 8.4 mV/fC | 8.196 |  |  | met on the schematic |
 | channel_count | at most 0 events | 0 | 0 | 0 | met on the schematic |
 | inl | at most 2 % FS |  |  |  | not measured |
 | enc | at most 1000 e rms | 1183 |  |  | missed on the schematic |
 | leakage_gain | at most 2 % |  |  |  | not measured |
-| rate_peak | at most 2 % FS | 0.6786 | 0.8424 | 0.6168 | met on the schematic |
-| rate_baseline | at most 2 % FS | 0.4261 | 0.5576 | 0.2492 | met on the schematic |
-| test_injection | at most 3 % | 0.00388 | 0.326 | 0.07338 | met on the schematic |
-| gain_spread | at most 0.016667  | 0.010079 (sigma/mean of 30 samples) |  |  | met on the schematic |
+| rate_peak | at most 2 % FS | 0.6826 | 0.8616 | 0.6149 | met on the schematic |
+| rate_baseline | at most 2 % FS | 0.4262 | 0.5581 | 0.2491 | met on the schematic |
+| test_injection | at most 3 % | 0.0004203 | 0.3257 | 0.0896 | met on the schematic |
+| gain_spread | at most 0.016667  | 0.010176 (sigma/mean of 30 samples) |  |  | met on the schematic |
 | power | at most 50 uW | 45.54 |  |  | met on the schematic |
 | csa_stability | at least 45 deg | 81.59 | 83.85 | 78.84 | met on the schematic |
 | csa_boost_stability | at least 45 deg | 83 | 84.78 | 81.21 | met on the schematic |
 | shaper_stability | at least 45 deg | 60.66 | 59.9 | 61.72 | met on the schematic |
-| peak_hold_stability | at least 45 deg | 35.86 | 39.5 | 31.03 | missed on the schematic |
+| peak_hold_stability | at least 45 deg | 35.87 | 39.51 | 31.04 | missed on the schematic |
 | powerup | at most 100 us | 129.5 | 137.8 | 116.8 | missed on the schematic |
 | model_agreement | at most 2 % FS |  |  |  | not measured |
 | logic_bench | at most 0  |  |  |  | not measured |
@@ -29,14 +29,14 @@ left empty was not run for that row, or its run gave no value (see the status).
 | flow_hold_slack | at least 0 ns | 0.117 |  |  | met |
 | enc_stretch (stretch) | at most 600 e rms | 1183 |  |  | missed on the schematic (stretch) |
 | inl_slow_hot (stretch) | at most 1 % FS |  |  |  | not measured (stretch) |
-| inl_fast_low_supply | at most 2 % FS |  |  | 0.5704 | met on the schematic |
-| peak_reset_recovery | at most 8 mV | 0.264 | 4.693 | 6.875 | met on the schematic |
-| peak_reset_settle | at most 1 mV | 0.452 | 0.3231 | 0.4864 | met on the schematic |
-| peak_release_drift | at most 1 mV | 0.209 | 0.346 | 0.4736 | met on the schematic |
+| inl_fast_low_supply | at most 2 % FS |  |  | 0.5836 | met on the schematic |
+| peak_reset_recovery | at most 8 mV | 0.266 | 4.692 | 6.878 | met on the schematic |
+| peak_reset_settle | at most 1 mV | 0.4507 | 0.3217 | 0.4852 | met on the schematic |
+| peak_release_drift | at most 1 mV | 0.209 | 0.346 | 0.4739 | met on the schematic |
 | scaler_retrigger | at most 2 % | 0.3078 | 1.788 | 0.6786 | met on the schematic |
 | scaler_false_boosts | at most 0  | 1 (every sample of 10 samples) |  |  | missed on the schematic |
 | boost_decay | at least 0.7, at most 1.5 us | 0.9241 | 1.07 | 0.7939 | met on the schematic |
-| pedestal_spread | at most 2 fC | 2.5258 (3sigma of 30 samples) |  |  | missed on the schematic |
+| pedestal_spread | at most 2 fC | 2.4977 (3sigma of 30 samples) |  |  | missed on the schematic |
 | leakage_height_shift | at most 0.5 % FS |  |  |  | not measured |
 | x_excursion | at most 20 mV |  |  |  | not measured |
 | boost_residual | at most 0.3 fC | 0.1074 | 0.391 | 0.9995 | missed on the schematic |

@@ -25,4 +25,4 @@ The sensor devices are placed last in the subcircuit, so that every earlier devi
 
 ## Results
 
-From `signoff run signoff/orgion.toml` on the circuits of 616b035: the gain spread over 16 to 144 fC is 1.01 % sigma over mean (30 samples), and INL at fast silicon, 85 C and 3.0 V is 0.57 % FS. At 144 fC the 30 samples now hold from 15.1 mV below to 2.8 mV above SHAPE's top (sample 17 -0.8 mV, sample 16 +2.8 mV), read from the same run's records. The rate, test-injection and peak-reset rows read as before the change, and the tracking loop's margin is 31.03 / 35.86 / 39.50 deg at fast_hot / typical / slow_cold against 31.04 / 35.9 / 39.5 deg before. In scratch channel runs at 144 and 160 fC PEAK holds -5.2 and -5.6 mV from SHAPE's top at fast_hot, and -8 to -9 mV at typical. The pedestal spread (2.53 fC, 3 sigma) comes from offsets at the low end of the range and is not changed by this work.
+From `signoff run signoff/orgion.toml` on the circuits of 58e1b48: the gain spread over 16 to 144 fC is 1.02 % sigma over mean (30 samples), and INL at fast silicon, 85 C and 3.0 V is 0.58 % FS. At 144 fC the 30 samples now hold from 15.1 mV below to 1.4 mV above SHAPE's top (sample 17 -8.1 mV), read from the same run's records. The rate, test-injection and peak-reset rows read as before the change within a few hundredths of their units, and the tracking loop's margin is 35.87 / 39.51 / 31.04 deg at typical / slow_cold / fast_hot against 35.86 / 39.49 / 31.04 deg before (peak_loop on 52896a2's peak hold). In scratch channel runs at 144 and 160 fC PEAK holds -5.2 and -5.6 mV from SHAPE's top at fast_hot (1.5u output version), and -8 to -9 mV at typical. The pedestal spread (2.50 fC, 3 sigma) comes from offsets at the low end of the range and is not changed by this work.
