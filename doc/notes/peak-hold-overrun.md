@@ -16,12 +16,13 @@ The figures are overrun at 144 and 160 fC in a scratch channel deck at ff, 85 C 
 | copy of the charger on CG (0.6u/2u) feeding the NMOS pair's tail | +0.5 / +7 | 29.1 | 9.86 |
 | the same copy behind a diode from VDD, so that it has a dead band | +7 / +10 | 29.2 | 9.27 |
 | sensor with its gate on CHS (1u/1u), mirrored 1:1 into the tail | -0.7 / +1.0 | 31.0 | 6.88 |
-| the same sensor, mirrored 3:1 into the tail (kept) | -2.6 / -2.3 | 31.0 | 6.88 |
+| the same sensor, mirrored 3:1 into the tail by a 1.5u output | -2.6 / -2.3 | 31.03 | 6.88 |
+| the same sensor, mirrored 3:1 by a 0.16u diode and a 0.5u output (kept) | -1.8 / -1.1 | 31.04 | 6.88 |
 
-A clamp cannot help, because in triode the charger really needs CG that low to carry its current. A copy of the charger on CG boosts the tail well, but its gate adds to CG, whose pole sets the loop's margin, and it also conducts while the loop tracks small events. The sensor on CHS sees the drop across Rchs, which only nears a threshold voltage close to the limit. It passes the 0.1 uA tail at about 17 uA of charge current at fast silicon and 20 uA at typical, and draws its current from VDD rather than from the charge path. With the 1:1 mirror sample 17 still overran by 29 mV at 144 fC. The 3:1 mirror brought it to -0.9 mV in a scratch run of that sample's deck.
+A clamp cannot help, because in triode the charger really needs CG that low to carry its current. A copy of the charger on CG boosts the tail well, but its gate adds to CG, whose pole sets the loop's margin, and it also conducts while the loop tracks small events. The sensor on CHS sees the drop across Rchs, which only nears a threshold voltage close to the limit. It passes the 0.1 uA tail at about 17 uA of charge current at fast silicon and 20 uA at typical, and draws its current from VDD rather than from the charge path. With the 1:1 mirror sample 17 still overran by 29 mV at 144 fC, and a 3:1 mirror brought it to -0.9 mV in a scratch run of that sample's deck. A 1.5u output on NTAIL cost 0.01 deg of margin at fast_hot through its drain capacitance, so the ratio is now set by a narrow diode, with which the same scratch run holds -8.1 mV.
 
 The sensor devices are placed last in the subcircuit, so that every earlier device keeps its mismatch draw and the gain deck's samples stay comparable with the runs before the change.
 
 ## Results
 
-From `signoff run signoff/orgion.toml` on the circuits of 616b035: the gain spread over 16 to 144 fC is 1.01 % sigma over mean (30 samples), and INL at fast silicon, 85 C and 3.0 V is 0.57 % FS. At 144 fC the 30 samples now hold from 15.1 mV below to 2.8 mV above SHAPE's top (sample 17 -0.8 mV, sample 16 +2.8 mV), read from the same run's records. The rate, test-injection and peak-reset rows read as before the change, and the tracking loop's margin is 31.03 / 35.86 / 39.50 deg at fast_hot / typical / slow_cold against 31.04 / 35.9 / 39.5 deg before. In scratch channel runs at 144 and 160 fC PEAK holds -5.2 and -5.6 mV from SHAPE's top at fast_hot, and -8 to -9 mV at typical. The pedestal spread (2.53 fC, 3 sigma) comes from offsets at the low end of the range and is not changed by this work.
+From `signoff run signoff/orgion.toml` on the circuits of 58e1b48: the gain spread over 16 to 144 fC is 1.02 % sigma over mean (30 samples), and INL at fast silicon, 85 C and 3.0 V is 0.58 % FS. At 144 fC the 30 samples now hold from 15.1 mV below to 1.4 mV above SHAPE's top (sample 17 -8.1 mV), read from the same run's records. The rate, test-injection and peak-reset rows read as before the change within a few hundredths of their units, and the tracking loop's margin is 35.87 / 39.51 / 31.04 deg at typical / slow_cold / fast_hot against 35.86 / 39.49 / 31.04 deg before (peak_loop on 52896a2's peak hold). In scratch channel runs at 144 and 160 fC PEAK holds -5.2 and -5.6 mV from SHAPE's top at fast_hot (1.5u output version), and -8 to -9 mV at typical. The pedestal spread (2.50 fC, 3 sigma) comes from offsets at the low end of the range and is not changed by this work.
